@@ -1,0 +1,34 @@
+* bedrock-rail noise: output noise 100 Hz to 1 MHz at 8 mA, reference excluded
+.include ../spice/ldo_top.spice
+.param vdd=3.3 vddl=1.8
+
+VSUP vsup 0 {vdd}
+RSUP vsup VDD 1
+VLOGIC VDDL 0 {vddl}
+* The reference and its 10 kohm source are excluded from the figure, so
+* the source resistor is made noiseless.
+VREFSRC vref_src 0 dc 1.2 ac 1
+RREF vref_src VREF 10k noisy=0
+
+VPD pd_src 0 0
+RPD pd_src PD 100
+VCLK clk_src 0 0
+RCLK clk_src CLK 50
+VRST rst_src 0 {vddl}
+RRST rst_src RESET_N 100
+
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+
+CLNA OUT 0 20p
+ILNA OUT 0 8m
+
+.control
+noise v(out) vrefsrc dec 20 100 1meg 1
+setplot noise2
+let vn_rms = onoise_total*1e6
+print vn_rms
+
+* the summary of every noise source, read by noise_share.py
+print all
+.endc
+.end

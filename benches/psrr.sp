@@ -1,0 +1,30 @@
+* bedrock-rail psrr: supply rejection from the VDD pin, 8 mA
+.include ../spice/ldo_top.spice
+.param vdd=3.3 vddl=1.8
+
+VSUP vsup 0 dc {vdd} ac 1
+RSUP vsup VDD 1
+VLOGIC VDDL 0 {vddl}
+VREFSRC vref_src 0 1.2
+RREF vref_src VREF 10k
+
+VPD pd_src 0 0
+RPD pd_src PD 100
+VCLK clk_src 0 0
+RCLK clk_src CLK 50
+VRST rst_src 0 {vddl}
+RRST rst_src RESET_N 100
+
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+
+CLNA OUT 0 20p
+ILNA OUT 0 8m
+
+.control
+ac dec 20 1k 100meg
+let rejection = -db(v(out)/v(vdd))
+meas ac psrr_10khz find rejection at=10k
+meas ac psrr_1mhz find rejection at=1meg
+meas ac psrr_10mhz find rejection at=10meg
+.endc
+.end

@@ -1,0 +1,69 @@
+#!/usr/bin/env bash
+# ldo_seq testbench on the RTL and on the synthesised gate netlist
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+
+pdk_root=${PDK_ROOT:-/opt/pdk}
+cell_models=$pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+work=build/seq/sim
+mkdir -p "$work"
+
+# run_bench NAME LABEL SOURCES... prints the bench output, then LABEL = N
+run_bench() {
+    local name=$1 label=$2
+    shift 2
+    local image=$work/$name.vvp log=$work/$name.log
+
+    if ! iverilog -g2012 -o "$image" "$@"; then
+        echo "seq_tb: $name compile failed" >&2
+        return 1
+    fi
+    if ! vvp -n "$image" >"$log" 2>&1; then
+        cat "$log"
+        echo "seq_tb: $name run failed" >&2
+        return 1
+    fi
+
+    local line
+    line=$(grep -E '^failures = [0-9]+$' "$log" | tail -n 1)
+    if [ -z "$line" ]; then
+        cat "$log"
+        echo "seq_tb: $name printed no failures line" >&2
+        return 1
+    fi
+
+    if [ "$label" = failures ]; then
+        cat "$log"
+    else
+        grep -v -E '^failures = [0-9]+$' "$log"
+        echo "$label = ${line#failures = }"
+    fi
+}
+
+# exit 1 on a tool or bench error
+status=0
+
+# resynthesise when the gate netlist is missing or older than the RTL
+if [ ! -f build/seq/ldo_seq.v ] || [ rtl/ldo_seq.sv -nt build/seq/ldo_seq.v ]; then
+    if ! TMPDIR=/tmp yosys -q -l "$work/synth.log" -c scripts/synth_seq.tcl >/dev/null; then
+        echo "seq_tb: synthesis failed, see $work/synth.log" >&2
+        exit 1
+    fi
+fi
+
+run_bench rtl failures rtl/ldo_seq.sv rtl/ldo_seq_tb.sv || status=1
+
+if [ -f build/seq/ldo_seq.v ]; then
+    run_bench gate gate_failures -DFUNCTIONAL -DUNIT_DELAY=#1 \
+        "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v" \
+        build/seq/ldo_seq.v rtl/ldo_seq_tb.sv || status=1
+else
+    echo "seq_tb: build/seq/ldo_seq.v missing, run the synthesis first" >&2
+    status=1
+fi
+
+# Counted failures are figures for the sign-off to judge, so only a tool
+# or bench error ends the script with a non-zero status.
+exit $status

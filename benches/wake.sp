@@ -1,0 +1,58 @@
+* bedrock-rail wake: whole circuit from power-down at 8 mA, then load cycling
+.include ../spice/ldo_top.spice
+.param vdd=3.3 vddl=1.8
+
+VSUP vsup 0 {vdd}
+RSUP vsup VDD 1
+VLOGIC VDDL 0 {vddl}
+VREFSRC vref_src 0 1.2
+RREF vref_src VREF 10k
+
+* PD released at 0.5 us; 32 MHz clock
+VPD pd_src 0 PWL(0 {vddl} 0.5u {vddl} 0.501u 0)
+RPD pd_src PD 100
+VCLK clk_src 0 PULSE(0 {vddl} 10n 1n 1n 14.625n 31.25n)
+RCLK clk_src CLK 50
+VRST rst_src 0 {vddl}
+RRST rst_src RESET_N 100
+
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+
+* LNA at 8 mA, cycled 8 to 0.5 to 8 mA after the 10 us wake window. The
+* LNA runs from OUT, so its current falls away as OUT collapses in
+* power-down; a plain current source would drag OUT below ground.
+CLNA OUT 0 20p
+VSET lna_ma 0 PWL(0 8 10.5u 8 10.6u 0.5 11.5u 0.5 11.6u 8 12.5u 8 12.6u 0.5 13.5u 0.5 13.6u 8)
+BLNA OUT 0 I = v(lna_ma)*1m*tanh(v(out)/0.15)
+CREADY READY 0 10f
+
+.control
+save v(out) v(ready) v(pgood) v(vddl) v(xdut.xcore.gate)
+tran 0.5n 14.5u 0 1n
+let t_release = 0.5u
+let threshold = v(vddl)[0]/2
+
+* wake
+meas tran ready_at when v(ready)=$&threshold rise=1 from=0.5u
+let t_ready = (ready_at - t_release)*1e6
+meas tran vout avg v(out) from=10u to=10.5u
+let outside = abs(v(out) - vout) gt 0.02*vout
+let late = vecmax(outside*(time lt 10.5u)*time)
+let t_settle = (late - t_release)*1e6
+meas tran vout_at_ready find v(out) at=$&ready_at
+
+* load cycling after READY
+let high = v(ready) gt threshold
+let points = length(high)
+let before = high[0,points-2]
+let after = high[1,points-1]
+let stamp = time[1,points-1]
+let ready_falls = mean(before*(1 - after)*(stamp gt ready_at))*(points - 1)
+meas tran vout_cycling_min min v(out) from=10.5u to=14.5u
+
+print t_ready
+print t_settle
+print ready_falls
+wrdata wake.csv v(out) v(xdut.xcore.gate) v(ready)
+.endc
+.end

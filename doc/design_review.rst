@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was read by reviewers who took no part in it and had only the
+requirements and the plan. They worked concrete cases through it at the
+worst corner and reported faults that they could show. Every finding below
+changed the first circuit, and each names the bench row or run that keeps it
+covered. Rows prefixed with ``ldo:spec:`` are in ``signoff/ldo.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot with no load the pass device runs at the divider current in
+       weak inversion (gm near 0.6 mS), so with 20 pF of MIM the output pole
+       lands near 2.4 MHz, on top of a 2 MHz crossover. Phase margin falls
+       well under 45 degrees.
+     - binding row
+     - Output MIM cut to 5 pF, divider brought to about 24 kohm so that it
+       carries 62 uA (71 uA at ff_hot), and a feed-forward capacitor across
+       the upper divider section.
+     - ``loop`` bench at 0, 0.5 and 8 mA at every corner (rows
+       phase_margin and gain_margin)
+   * - R2
+     - The power-good tap trips 75 mV under nominal while a legal load step
+       may undershoot by 120 mV. Clearing READY after two low samples would
+       tell the radio that its supply failed during a normal transient.
+     - mode change
+     - READY is cleared only by PD or RESET_N. PGOOD stays on its own pin.
+     - ``wake`` bench cycles the load 8 to 0.5 to 8 mA after READY (row
+       ready_falls, zero); ``seq_tb`` drops PGOOD after READY
+   * - R3
+     - The load step moves the pass Vgs by 150 to 200 mV. A 2 MHz loop leaves
+       about 115 mV at ff_hot, and an 8 uA weak-inversion pair slews EA_OUT
+       at about 1.4 V/us where the ramp needs 2 V/us.
+     - binding row
+     - Crossover of at least 2.5 MHz at every load, input pair in moderate
+       inversion with a 12 uA tail and about 3 pF of compensation, for a
+       slew rate near 4 V/us.
+     - ``step`` bench at every corner (row undershoot)
+   * - R4
+     - In power-down the bias lines are pulled to their rails, the start-up
+       branch sees a dead reference and keeps injecting through the kill
+       switches, tens of microamps at ff_hot.
+     - binding row
+     - The start-up branch has its own series switch opened by PD_HV, and
+       its detect node is held where it restarts the reference on release.
+     - ``pd`` bench at ff_hot (row pd_current) and ``start`` bench (row
+       bias_start)
+   * - R5
+     - With only GATE clamped, EA_OUT can rest near VDD in power-down. On
+       release the buffer lifts GATE before the loop has bias and OUT can run
+       towards 2.9 V, putting about 2.45 V on the comparator's inputs.
+     - mode change
+     - PD_HV also clamps EA_OUT to VSS. The comparator's input pair uses
+       5 V devices.
+     - ``wake_noload`` bench (rows wake_vout_peak and wake_pgtap_peak)
+   * - R6
+     - With VDD up and VDDL at 0 V the level shifter's cross-coupled pair
+       has no input and may settle either way, so the regulator could start
+       with no power-down control.
+     - mode change
+     - The level shifter defaults to power-down: a weak pull-up holds its
+       PD_HV side high, and its pull-downs are driven only from VDDL.
+     - ``pd`` bench, second case (row pd_current_novddl, 1 uA)
+   * - R7
+     - The NMOS mirror runs at a higher gm/Id than the pair, so its mismatch
+       referred to the input is 1.6 times larger. With 40 um2 devices the
+       output offset is 12 mV at 3 sigma.
+     - margin
+     - Pair and mirror devices of at least 200 um2 each, mirror at long L.
+       Budget 5 mV at 3 sigma.
+     - ``dc`` bench with 10 fixed-seed mismatch samples at every corner (row
+       vout)
+   * - R8
+     - The width-specific res_high_po cells are written with voltage
+       dependent expressions, which ngspice makes silent in .noise, and the
+       bench's 10 kohm VREF resistor adds about 16 uVrms that the
+       requirement excludes.
+     - stretch row
+     - Every resistor is the generic res_high_po with w and l. The noise
+       bench makes the 10 kohm source noiseless and prints the divider's
+       share.
+     - ``noise`` bench (stretch row noise)
+   * - R9
+     - The long transients carry the clocked comparator and the sequencer's
+       cells on transistors at three corners, estimated at 8 to 20 minutes
+       each, against a 30 minute CI.
+     - schedule
+     - Only the wake benches run the clock, every transient saves only the
+       nodes it measures, and the planted faults aim at the dc bench and the
+       sequencer's bench. One wake run at ss_cold was timed first.
+     - CI wall time, reported with each landing; wake timing in
+       design_notes.rst
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - If the comparator's inputs or latch outputs were swapped, PGOOD would
+       be high with OUT low and READY would rise after 19 clocks, before OUT
+       is up. No row looked at OUT when READY rises, and the sequencer bench
+       drives PGOOD itself, so a threshold far below 95 % would pass too.
+     - mode change
+     - Both wake benches print OUT at READY's rising edge, held to 1.40 V
+       (the 1.425 V power-good level less its tolerance). A clocked bench
+       measures the power-good threshold of OUT through the divider and the
+       10 kohm reference source, with mismatch.
+     - rows ready_output and ready_output_noload; ``pgthresh`` bench (rows
+       pg_threshold with 10 samples and pg_vref_kickback)
+   * - S2
+     - The only configuration is of kind models, so output voltage, PSRR and
+       undershoot, which the requirements hold to extracted transistors,
+       would be judged on schematics even once the core is drawn. A wiring
+       error or extra capacitance in the drawn error amplifier would go
+       unseen.
+     - binding rows
+     - A configuration of kind analog will list the drawn ldo_ea, ldo_buf
+       and ldo_bias, and run dc, psrr, step and the model comparison with
+       their extracted netlists inside ldo_top against the same limits. It
+       comes with the layout.
+     - not built yet; listed in signoff/pending

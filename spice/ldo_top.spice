@@ -1,0 +1,44 @@
+* bedrock-rail top level (hand-written)
+
+.include ../build/seq/ldo_seq.spice
+
+* Analog core. FB leaves the divider as FB and enters the error amplifier
+* as FB_EA, so that the loop bench can break the loop at that one wire;
+* ldo_top joins the two.
+.subckt ldo_core VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB_EA
+
+* power-down level shift and bias
+xls VDDL VDD VSS PD PD_HV PDB_HV ldo_ls
+xbias VDD VSS PD_HV PDB_HV VBP ldo_bias
+
+* regulation loop
+xea VDD VSS VBP VREF FB_EA EA_OUT ldo_ea
+xbuf VDD VSS VBP EA_OUT GATE ldo_buf
+xpass VDD GATE OUT VSS ldo_pass
+xdiv OUT PGTAP FB VSS ldo_div
+xcout OUT VSS ldo_cout
+xclamp PD_HV GATE EA_OUT OUT VSS ldo_clamp
+
+* power-good
+xpg VDDL VSS CLK PGTAP VREF PGOOD ldo_pgcomp
+
+* estimated wire loads
+* GATE runs along the 2 mm pass array and OUT is the wide output bus.
+cw_gate GATE VSS 150f
+cw_out OUT VSS 300f
+cw_ea EA_OUT VSS 30f
+cw_fb FB VSS 20f
+cw_fbea FB_EA VSS 20f
+cw_pgtap PGTAP VSS 30f
+cw_vbp VBP VSS 60f
+cw_vref VREF VSS 40f
+cw_pdhv PD_HV VSS 40f
+cw_pdbhv PDB_HV VSS 30f
+.ends ldo_core
+
+.subckt ldo_top VDD VSS VDDL VREF OUT PD CLK RESET_N READY PGOOD
+xcore VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB ldo_core
+xseq VDDL VSS CLK RESET_N PD PGOOD READY ldo_seq
+cw_pgood PGOOD VSS 20f
+cw_ready READY VSS 20f
+.ends ldo_top

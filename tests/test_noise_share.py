@@ -1,0 +1,37 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("noise_share", ROOT / "benches" / "noise_share.py")
+noise_share = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(noise_share)
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_known_share_is_root_sum_square():
+    text = (CASES / "noise_summary.log").read_text()
+    # 3 uV and 4 uV from the divider give 5 uV; the bias device and the split parts are left out
+    assert noise_share.divider_share(text) == pytest.approx(5e-6, rel=1e-9)
+
+
+def test_order_of_lines_does_not_matter():
+    lines = (CASES / "noise_summary.log").read_text().splitlines()
+    assert noise_share.divider_share("\n".join(reversed(lines))) == pytest.approx(5e-6, rel=1e-9)
+
+
+def test_missing_divider_fails():
+    with pytest.raises(ValueError):
+        noise_share.divider_share("onoise_total = 3.0e-05\nonoise_total_r.xdut.xcore.xbias.xr1.rbody = 1e-06\n")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        noise_share.divider_share("onoise_total_r.xdut.xcore.xdiv.xr1.rbody = 1.2e-0x6\n")
+
+
+def test_nan_value_fails():
+    with pytest.raises(ValueError):
+        noise_share.divider_share("onoise_total_r.xdut.xcore.xdiv.xr1.rbody = -nan\n")
