@@ -21,7 +21,10 @@ CPG PGOOD 0 20f
 
 .control
 save v(out) v(pgood) v(vddl) v(vref)
-tran 0.5n 16u 0 1n
+* The comparator regenerates in well under a nanosecond. With a larger
+* maximum step ngspice can step over the decision and latch the wrong
+* side, so every clocked bench keeps the step at 0.25 ns.
+tran 0.25n 16u 0 0.25n
 let threshold = v(vddl)[0]/2
 meas tran good_at when v(pgood)=$&threshold rise=1 from=1u
 meas tran pg_threshold find v(out) at=$&good_at

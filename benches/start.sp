@@ -10,8 +10,8 @@ RREF vref_src VREF 10k
 VPD pd_src 0 0
 RPD pd_src PD 100
 
-* the buffer's pull-up is 10 bias units, so its supply current is the
-* reference current times 10; VBUF is its ammeter
+* the buffer's pull-up is 15 bias units, so its supply current is the
+* reference current times 15; VBUF is its ammeter
 VBUF VDD vdd_buffer 0
 XLS VDDL VDD 0 PD PD_HV PDB_HV ldo_ls
 XBIAS VDD 0 PD_HV PDB_HV VBP ldo_bias
@@ -29,7 +29,7 @@ CLNA OUT 0 20p
 save i(vbuf) v(vbp) v(vdd)
 tran 10n 20u
 meas tran buffer_current avg i(vbuf) from=15u to=20u
-let i_bias = buffer_current*1e6/10
+let i_bias = buffer_current*1e6/15
 print i_bias
 .endc
 .end

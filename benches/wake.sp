@@ -28,7 +28,10 @@ CREADY READY 0 10f
 
 .control
 save v(out) v(ready) v(pgood) v(vddl) v(xdut.xcore.gate)
-tran 0.5n 14.5u 0 1n
+* The comparator regenerates in well under a nanosecond. With a larger
+* maximum step ngspice can step over the decision and latch the wrong
+* side, so every clocked bench keeps the step at 0.25 ns.
+tran 0.25n 14.5u 0 0.25n
 let t_release = 0.5u
 let threshold = v(vddl)[0]/2
 
@@ -53,6 +56,7 @@ meas tran vout_cycling_min min v(out) from=10.5u to=14.5u
 print t_ready
 print t_settle
 print ready_falls
+linearize v(out) v(xdut.xcore.gate) v(ready)
 wrdata wake.csv v(out) v(xdut.xcore.gate) v(ready)
 .endc
 .end

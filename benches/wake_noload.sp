@@ -23,7 +23,10 @@ CREADY READY 0 10f
 
 .control
 save v(out) v(ready) v(vddl) v(xdut.xcore.pgtap)
-tran 0.5n 8u 0 1n
+* The comparator regenerates in well under a nanosecond. With a larger
+* maximum step ngspice can step over the decision and latch the wrong
+* side, so every clocked bench keeps the step at 0.25 ns.
+tran 0.25n 8u 0 0.25n
 let t_release = 0.5u
 let threshold = v(vddl)[0]/2
 meas tran vout_peak max v(out) from=0.5u to=8u

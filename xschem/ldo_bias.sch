@@ -1,0 +1,104 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 -380 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 -360 0 0 {name=p3 lab=PD_HV}
+C {devices/ipin.sym} 0 -340 0 0 {name=p4 lab=PDB_HV}
+C {devices/opin.sym} 0 -320 0 0 {name=p5 lab=VBP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1 L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l1 lab=VBP}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VDD}
+T {bias unit finger, diode for VBP} 260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l5 lab=NB}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=VBP}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
+T {bias unit finger, mirror into M3} 660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=M3 L=4 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 lab=NB}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=NB}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=VSS}
+T {W/L 1 keeps it near strong inversion, large for matching} 1060 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=M4 L=4 W=32 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l13 lab=VBP}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 lab=NB}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l15 lab=NR}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 lab=VSS}
+T {8 copies of M3, K=8 lowers mirror error gain} 1460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R1 W=1 L=184 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l17 lab=NR}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l19 lab=VSS}
+T {sets 2 uA, current goes as 1/R^2} 260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 200 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l20 lab=VBP}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l21 lab=PDB_HV}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l23 lab=VDD}
+T {VBP to VDD in power-down} 660 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 200 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l24 lab=NB}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l25 lab=PD_HV}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l27 lab=VSS}
+T {NB to VSS in power-down} 1060 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 200 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l28 lab=SW}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l29 lab=PDB_HV}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l30 lab=NB}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l31 lab=VSS}
+T {start-up series switch, open in power-down} 1460 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 400 0 0 {name=M8 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l32 lab=VBP}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l33 lab=DET}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l34 lab=SW}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l35 lab=VSS}
+T {start-up injector, pulls VBP down and NB up} 260 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=M9 L=1 W=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l36 lab=DET}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l37 lab=NB}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l39 lab=VSS}
+T {detect, wide so it beats M10 below the NB operating point} 660 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 430 0 1 {name=l40 lab=DET}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l41 lab=DETB}
+C {devices/lab_pin.sym} 1020 370 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 1020 400 0 1 {name=l43 lab=VDD}
+T {keeper, weak, off once started} 1060 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 400 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l44 lab=DET}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l45 lab=PDB_HV}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l47 lab=VDD}
+T {holds DET high in power-down} 1460 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 600 0 0 {name=M12 L=1 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l48 lab=DETB}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l49 lab=DET}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 220 600 0 1 {name=l51 lab=VDD}
+T {keeper inverter} 260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 600 0 0 {name=M13 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l52 lab=DETB}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l53 lab=DET}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l55 lab=VSS}
+T {keeper inverter} 660 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C1 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l56 lab=DET}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l57 lab=VDD}
+T {couples DET up with a supply ramp} 1060 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C2 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 570 0 0 {name=l58 lab=DETB}
+C {devices/lab_pin.sym} 1400 630 0 0 {name=l59 lab=VSS}
+T {holds DETB low during the ramp} 1460 540 0 0 0.2 0.2 {}
+T {Beta-multiplier bias reference with start-up and power-down} 0 -480 0 0 0.3 0.3 {}
+T {Generated by xschem/gen/ldo_bias.py; edit the table there.} 0 -450 0 0 0.2 0.2 {}
