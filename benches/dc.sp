@@ -18,6 +18,10 @@ RRST rst_src RESET_N 100
 
 XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
 
+* The bias reference also has a DC solution with no current, so the
+* operating-point search starts from a running reference.
+.nodeset v(xdut.xcore.xbias.nb)=1.0 v(xdut.xcore.vbp)=2.1
+
 * LNA
 CLNA OUT 0 20p
 ILNA OUT 0 0

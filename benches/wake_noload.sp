@@ -23,10 +23,12 @@ CREADY READY 0 10f
 
 .control
 save v(out) v(ready) v(vddl) v(xdut.xcore.pgtap)
-* The comparator regenerates in well under a nanosecond. With a larger
-* maximum step ngspice can step over the decision and latch the wrong
-* side, so every clocked bench keeps the step at 0.25 ns.
-tran 0.25n 8u 0 0.25n
+* The comparator regenerates in well under a nanosecond, and with the
+* default tolerances ngspice steps over the decision and latches the wrong
+* side (at ff_hot even with a 0.25 ns step). Tighter tolerances give the
+* same threshold as a 0.05 ns step.
+option reltol=1e-4 trtol=1
+tran 0.25n 8u 0 0.5n
 let t_release = 0.5u
 let threshold = v(vddl)[0]/2
 meas tran vout_peak max v(out) from=0.5u to=8u

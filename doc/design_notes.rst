@@ -1,0 +1,146 @@
+Design notes
+============
+
+Each note is a design failure met while the first circuit was built, with its
+cause and the fix that went in. Figures name the bench or run that showed them.
+
+Regulation loop
+---------------
+
+Crossover too low
+   The first input pair (W 40, L 5 um) ran at gm/Id 9.4 and the loop crossed
+   over at 2.0 MHz, under the 2.5 MHz the undershoot budget needs. The pair
+   became W 60, L 4 um (gm/Id 12.2 at tt) with the same 3 pF, which crosses
+   over at 2.5 to 2.7 MHz (``loop`` bench, tt).
+
+Mirror pole near the crossover
+   A mirror of W 10, L 20 um ran at gm/Id 3.8 and put its pole near 4 MHz,
+   which cost 13 degrees at no load. The mirror is now W 15, L 14 um
+   (210 um2, gm/Id 5.6). A 14 by 14 um mirror was tried first and broke the
+   200 um2 rule for offset.
+
+Undershoot limited by the buffer's pull-up
+   With the planned 20 uA pull-up the ff_hot undershoot was 126 mV and did not
+   improve when the crossover was raised from 2.5 to 3.5 MHz. The step drags
+   GATE down through the pass device's Cgs within about 12 ns and the pull-up
+   current sets how fast GATE recovers. The pull-up is now 15 bias units
+   (30 uA), which gave 105 mV at ff_hot in the block bench and costs about
+   10 uA of quiescent current.
+
+Little lead from the feed-forward capacitor
+   With FB at 0.8 OUT the zero and pole of the feed-forward capacitor lie only
+   a factor 1.25 apart, so it can add about 6 degrees at most. The 10 pF that
+   was kept adds 4 degrees and saves 3 mV of undershoot at ff_hot.
+
+Kit junction diodes stop the operating point
+   The kit's pw2dn and ps2dn diode models give a series resistance of
+   900e-12 per unit area, and their area is in um2, so a 2944 um2 p-well
+   junction has a series conductance near 1e12 S. ngspice then loses the
+   current at OUT: a reverse-biased 300 um2 junction fed through 10 kohm
+   showed 16 uA of false current, 2944 um2 never reached an operating point,
+   and the block bench showed 218 uA of quiescent current at tt where 107 uA
+   flow. Both junctions stay reverse biased in every mode, so ldo_pass now
+   carries their zero-bias capacitance from the kit's junction parameters
+   (1.21 pF from OUT to VDD, 0.48 pF from VDD to VSS). The kit diodes come
+   back once their models converge.
+
+Noise run aborted
+   An explicit operating point ahead of ``.noise`` with an input source that
+   had no AC value stopped with "Too many iterations". The noise bench gives
+   the reference source an AC value and runs the noise analysis alone.
+
+Bias, level shifter and clamps
+------------------------------
+
+Slow bias start
+   Injecting start-up current into the NMOS gate line alone took 0.95 us at
+   tt, because the K=8 device had to slew VBP (about 0.5 pF of gates) with
+   well under 1 uA. The start-up device now pulls VBP down and the NMOS line
+   up at once, through a switch that power-down opens, and the reference
+   starts in 0.3 us.
+
+Start-up pull-up drew current
+   A PMOS pull-up with its gate at VSS on the detect node drew 1.6 uA even at
+   the model's longest L of 20 um. It was replaced by a keeper driven from an
+   inverter of the detect node, with MIM coupling so that the keeper starts in
+   the right state during a supply ramp.
+
+Bias mismatch
+   With K=4 and a 2 by 2 um NMOS, six mismatch seeds gave 1.66 to 2.49 uA and
+   one seed took 1.7 us to start. K=8 with a 4 by 4 um NMOS fixed both.
+
+Level shifter half-level without VDDL
+   With the weak pull-up alone, the latch node sat at 2.7 V at ff_hot with
+   VDDL at 0 V and drew 1.2 uA through the output buffer. A keeper that pulls
+   the other latch node low once the first is high fixed it.
+
+Pull-up current while running
+   A gate-at-VSS pull-up on the level shifter would draw about 1.6 uA while
+   the regulator runs. A diode in series with a PMOS gated by VDDL draws
+   2.3 nA at ff_hot with VDDL at 1.62 V and still turns on when VDDL is absent.
+
+Discharge current low
+   The first discharge resistor (L 10.3 um) gave 1.25 mA. L 8 um gives
+   1.47 mA at tt.
+
+Operating point with the reference off
+   In the first full sign-off run the ``dc`` bench gave 0.97 V at ff_hot on
+   one mismatch sample. The operating point had the reference at almost no
+   current (NB at 0.08 V, VBP at 3.02 V) with the start-up keeper latched
+   off, a second DC solution that a real power-up never reaches because the
+   MIM coupling sets the keeper during the supply ramp. The benches that start
+   from an operating point now give ngspice a nodeset of the running
+   reference (NB 1.0 V, VBP 2.1 V). The same keeper means that a reference
+   that collapsed while running would restart only through a power-down
+   cycle, which is listed as open.
+
+Power-good comparator and sequencer
+-----------------------------------
+
+Latch stuck in one state
+   The NAND SR latch fed straight from the StrongARM outputs loaded them
+   differently in its two states, and PGOOD never changed even for 20 mV of
+   input. Two matched inverters on each side fixed it.
+
+Offset from kickback into unequal source impedances
+   The tap and VREF have different source impedances, so the kickback became
+   an offset (+12 mV with a W 4, L 1 um pair). Local MIM capacitors on both
+   inputs bring it to +0.9 mV at tt.
+
+Mismatch of a small pair
+   W 1, L 0.5 um gave -28 and -17 mV on the first two seeds. The pair is now
+   W 4, L 1 um in two fingers, 6.7 mV sigma over 10 seeds at tt.
+
+Node below VSS in the NAND latch
+   With the set input on the lower series NMOS, the middle node went under
+   VSS and one device saw 2.3 V. The set and reset inputs now drive the upper
+   device.
+
+Wrong decisions with the default tolerances
+   With a 1 ns maximum step the whole-circuit benches latched the wrong side
+   of the comparator: in the ``pgthresh`` bench PGOOD went high 70 mV below
+   the threshold. The comparator regenerates in under a nanosecond and
+   ngspice stepped over the decision. A 0.25 ns step mended tt and ss_cold
+   but not ff_hot (1.3675 V), where only 0.05 ns gave 1.4262 V. The clocked
+   benches now run with reltol 1e-4 and trtol 1, which give 1.4262 V at ff_hot
+   with a 0.25 or 0.5 ns maximum step, and 1.4262, 1.4260 and 1.4262 V at tt,
+   ss_cold and ff_hot. Before this the wake bench at ff_hot never saw READY
+   rise, because PGOOD stayed low with OUT at 1.499 V.
+
+Synthesis
+   Without ``read_liberty -lib`` Yosys rejected the tie cell, ``splitnets
+   -ports`` with ``opt_clean -purge`` left READY undriven, and abc picked an
+   lpflow cell. The script reads the Liberty as a library, drops both passes
+   and keeps abc off lpflow, probe and delay cells.
+
+Benches
+-------
+
+LNA load below ground
+   A plain current source for the LNA kept drawing 8 mA in power-down and
+   dragged OUT to -0.85 V, which the real LNA, powered from OUT, cannot do.
+   The wake bench's LNA draws its set current once OUT is up and falls away
+   as OUT collapses (a current of I tanh(V/0.15 V)).
+
+Timing of the long transients
+   WAKE_TIMING
