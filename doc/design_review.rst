@@ -125,7 +125,8 @@ Second review
        measures the power-good threshold of OUT through the divider and the
        10 kohm reference source, with mismatch.
      - rows ready_output and ready_output_noload; ``pgthresh`` bench (rows
-       pg_threshold with 10 samples and pg_vref_kickback)
+       pg_threshold with 10 samples and pg_vref_kickback); planted fault
+       pg_inputs_swapped, which must fail ready_output_noload
    * - S2
      - The only configuration is of kind models, so output voltage, PSRR and
        undershoot, which the requirements hold to extracted transistors,
