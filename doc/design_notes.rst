@@ -143,4 +143,9 @@ LNA load below ground
    as OUT collapses (a current of I tanh(V/0.15 V)).
 
 Timing of the long transients
-   WAKE_TIMING
+   One wake run at ss_cold with the whole circuit (every analog block and
+   the 28 sequencer cells on transistors, 14.5 us with the 32 MHz clock)
+   took 2 min 31 s on one core with the default tolerances and 3 min 29 s
+   with the tolerances that the comparator needs, while two other wake runs
+   shared the machine. The whole ``.ci/run`` on a clean clone took 473 s on
+   8 cores, faults included.
