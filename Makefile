@@ -2,6 +2,8 @@
 
 GENERATED := ldo_bias ldo_ls ldo_clamp ldo_pgcomp
 CELLS := ldo_bias ldo_ls ldo_clamp ldo_ea ldo_buf ldo_pass ldo_div ldo_cout ldo_pgcomp
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/ldo_seq.spice

@@ -20,24 +20,9 @@ bedrock-rail is a 1.5 V low-dropout regulator hard macro on SKY130 for the LNA o
   PD --> ldo_ls --> PD_HV, PDB_HV: kill bias, clamp GATE and EA_OUT, discharge OUT (ldo_clamp)
 ```
 
-## Ports
-
-| Port | Direction | Domain | Use |
-| --- | --- | --- | --- |
-| VDD | supply | 3.3 V | 3.135 to 3.465 V, shared with the logic |
-| VSS | supply | | ground |
-| VDDL | supply | 1.8 V | logic supply, 1.62 to 1.98 V; without it the macro stays powered down |
-| VREF | input | analog | 1.2 V reference, driven through 10 kohm |
-| OUT | output | 1.5 V | 0 to 8 mA into the LNA and its 20 pF |
-| PD | input | VDDL | power-down, active high, acts without the clock |
-| CLK | input | VDDL | 32 MHz |
-| RESET_N | input | VDDL | sequencer reset, active low |
-| READY | output | VDDL | high once PGOOD has held for 16 clocks after wake, cleared only by PD or RESET_N |
-| PGOOD | output | VDDL | power-good (OUT above 95 % of nominal), latched every clock |
-
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), measured by `signoff run signoff/ldo.toml` on 2026-12-24 and read from its `spec/values.csv`. The worst case is over the three corners and, for the output voltage, 10 fixed-seed mismatch samples at each.
+Every figure below is from the schematic netlists (no layout is drawn yet), measured by `signoff run signoff/ldo.toml` on 2026-12-24 and read from its `spec/values.csv` and bench logs. The worst case is over the three corners and, for the output voltage, 10 fixed-seed mismatch samples at each.
 
 | Figure | Specification | tt | Worst (corner) | Netlist |
 | --- | --- | --- | --- | --- |
@@ -86,6 +71,21 @@ make check    # builds, runs the unit tests and `signoff run` on every configura
 ```
 
 `make` needs matplotlib for its plot (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice, xschem, Yosys, Icarus Verilog, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 473 s (2026-12-24), faults included.
+
+## Ports
+
+| Port | Direction | Domain | Use |
+| --- | --- | --- | --- |
+| VDD | supply | 3.3 V | 3.135 to 3.465 V, shared with the logic |
+| VSS | supply | | ground |
+| VDDL | supply | 1.8 V | logic supply, 1.62 to 1.98 V; without it the macro stays powered down |
+| VREF | input | analog | 1.2 V reference, driven through 10 kohm |
+| OUT | output | 1.5 V | 0 to 8 mA into the LNA and its 20 pF |
+| PD | input | VDDL | power-down, active high, acts without the clock |
+| CLK | input | VDDL | 32 MHz |
+| RESET_N | input | VDDL | sequencer reset, active low |
+| READY | output | VDDL | high once PGOOD has held for 16 clocks after wake, cleared only by PD or RESET_N |
+| PGOOD | output | VDDL | power-good (OUT above 95 % of nominal), latched every clock |
 
 ## Layout of the repository
 
