@@ -18,11 +18,11 @@ RRST rst_src RESET_N 100
 
 XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
 
-* LNA at 8 mA, cycled 8 to 0.5 to 8 mA after the 10 us wake window. The
+* LNA at 8 mA, cycled 8 to 0.5 to 8 mA once the settling check is over. The
 * LNA runs from OUT, so its current falls away as OUT collapses in
 * power-down; a plain current source would drag OUT below ground.
 CLNA OUT 0 20p
-VSET lna_ma 0 PWL(0 8 10.5u 8 10.6u 0.5 11.5u 0.5 11.6u 8 12.5u 8 12.6u 0.5 13.5u 0.5 13.6u 8)
+VSET lna_ma 0 PWL(0 8 11u 8 11.1u 0.5 12u 0.5 12.1u 8 13u 8 13.1u 0.5 14u 0.5 14.1u 8)
 BLNA OUT 0 I = v(lna_ma)*1m*tanh(v(out)/0.15)
 CREADY READY 0 10f
 
@@ -33,16 +33,18 @@ save v(out) v(ready) v(pgood) v(vddl) v(xdut.xcore.gate)
 * side (at ff_hot even with a 0.25 ns step). Tighter tolerances give the
 * same threshold as a 0.05 ns step.
 option reltol=1e-4 trtol=1
-tran 0.25n 14.5u 0 0.5n
+tran 0.25n 15u 0 0.5n
 let t_release = 0.5u
 let threshold = v(vddl)[0]/2
 
 * wake
 meas tran ready_at when v(ready)=$&threshold rise=1 from=0.5u
 let t_ready = (ready_at - t_release)*1e6
+* The final value is taken 9.5 to 10 us after release, and the band is
+* checked for 0.5 us more, so an output that never settles reads past 10 us.
 meas tran vout avg v(out) from=10u to=10.5u
 let outside = abs(v(out) - vout) gt 0.02*vout
-let late = vecmax(outside*(time lt 10.5u)*time)
+let late = vecmax(outside*(time lt 11u)*time)
 let t_settle = (late - t_release)*1e6
 meas tran vout_at_ready find v(out) at=$&ready_at
 
@@ -53,7 +55,7 @@ let before = high[0,points-2]
 let after = high[1,points-1]
 let stamp = time[1,points-1]
 let ready_falls = mean(before*(1 - after)*(stamp gt ready_at))*(points - 1)
-meas tran vout_cycling_min min v(out) from=10.5u to=14.5u
+meas tran vout_cycling_min min v(out) from=11u to=15u
 
 print t_ready
 print t_settle
