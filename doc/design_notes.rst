@@ -148,4 +148,5 @@ Timing of the long transients
    took 2 min 31 s on one core with the default tolerances and 3 min 29 s
    with the tolerances that the comparator needs, while two other wake runs
    shared the machine. The whole ``.ci/run`` on a clean clone took 473 s on
-   8 cores, faults included.
+   8 cores, faults included, and 528 s after the wake bench gained its
+   longer settling check.

@@ -70,7 +70,7 @@ make          # netlists, the gate-level sequencer, and a wake run at tt with bu
 make check    # builds, runs the unit tests and `signoff run` on every configuration in signoff/
 ```
 
-`make` needs matplotlib for its plot (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice, xschem, Yosys, Icarus Verilog, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 473 s (2026-12-24), faults included.
+`make` needs matplotlib for its plot (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice, xschem, Yosys, Icarus Verilog, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 528 s (2026-12-24), faults included.
 
 ## Ports
 
