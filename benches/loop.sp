@@ -16,12 +16,12 @@ RCLK clk_src CLK 50
 * The divider drives FB and the error amplifier reads FB_EA. VINJ carries
 * the voltage injection and IINJ the current injection into FB.
 XDUT VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB_EA ldo_core
+VINJ FB_EA FB dc 0 ac 1
+IINJ 0 FB dc 0 ac 0
 
 * The bias reference also has a DC solution with no current, so the
 * operating-point search starts from a running reference.
 .nodeset v(xdut.xbias.nb)=1.0 v(xdut.vbp)=2.1
-VINJ FB_EA FB dc 0 ac 1
-IINJ 0 FB dc 0 ac 0
 
 CLNA OUT 0 20p
 ILNA OUT 0 0
