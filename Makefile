@@ -1,7 +1,6 @@
 # bedrock-rail build and sign-off
 
-GENERATED := ldo_bias ldo_ls ldo_clamp ldo_pgcomp
-CELLS := ldo_bias ldo_ls ldo_clamp ldo_ea ldo_buf ldo_pass ldo_div ldo_cout ldo_pgcomp
+CELLS := ldo_bias ldo_ls ldo_clamp ldo_softstart ldo_ea ldo_buf ldo_pass ldo_div ldo_cout ldo_pgcomp
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -11,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics seq test check wake clean
+.PHONY: all netlists seq test check wake clean
 
 all: netlists seq wake
 
@@ -22,15 +21,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.log)"; exit 1; }
-
-# The tabulated schematics are rebuilt here and compared with the committed
-# ones by the sign-off; `make schematics` copies them back after a table edit.
-build/gen/%.sch: xschem/gen/%.py xschem/gen/schematic.py
-	@mkdir -p $(@D)
-	cd xschem/gen && $(PYTHON) $*.py $(CURDIR)/$@
-
-schematics: $(GENERATED:%=build/gen/%.sch)
-	cp $^ xschem/
 
 seq: $(SEQ)
 
@@ -49,7 +39,7 @@ wake: netlists seq
 	signoff sim signoff/ldo.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff build/plots/wake.png
 
-check: netlists $(GENERATED:%=build/gen/%.sch) seq test
+check: netlists seq test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -44,6 +44,30 @@ Kit junction diodes stop the operating point
    (1.21 pF from OUT to VDD, 0.48 pF from VDD to VSS). The kit diodes come
    back once their models converge.
 
+Supply ripple through the bias line
+   VBP had only its wire load to VSS, so at 1 MHz it did not follow VDD and
+   the 30 uA pull-up's current moved with the supply, pushing GATE. The
+   ``psrr`` bench gave 29.9 dB at tt and 28.2 dB at ss_cold, and 0.2 pF of
+   wiring to VSS would have taken it to 22.4 dB. A MIM bypass from VBP to VDD
+   in ldo_buf was swept on the same bench: 0.5, 1, 2, 4 and 8 pF gained 0.6,
+   1.5, 3.1, 5.0 and 6.7 dB at tt. We kept 4 pF (four 22 by 22 um units),
+   which gives 35.2, 33.8 and 36.2 dB at tt, ss_cold and ff_hot on the
+   schematic.
+
+Wake overshoot with no load
+   On release the error amplifier slewed EA_OUT up from its clamp and OUT ran
+   past 1.5 V until FB crossed VREF: 1.6445 V at ff_hot and 1.6018 V at tt
+   in the ``wake_noload`` bench, against 1.60 V (first attempt, the circuit
+   as built). The second attempt ramps the error amplifier's reference input
+   instead of limiting any slew. ldo_softstart feeds VREF through 50 kohm
+   into 20 pF (a 1 us time constant), disconnects VREF in power-down so the
+   reference source is not loaded, and shorts the ramp to VSS while PD_HV is
+   high. The loop then tracks the ramp and the peak is 1.4956, 1.4879 and
+   1.4992 V at tt, ss_cold and ff_hot (power-good tap 1.2645, 1.2568 and
+   1.2686 V). Once the ramp has settled the switch and resistor carry no
+   current, so load steps are untouched. The 20 pF keeps kT/C at 14 uV and
+   the resistor adds 15.3 uV of the 36.5 uVrms output noise at tt.
+
 Noise run aborted
    An explicit operating point ahead of ``.noise`` with an input source that
    had no AC value stopped with "Too many iterations". The noise bench gives
@@ -64,6 +88,25 @@ Start-up pull-up drew current
    the model's longest L of 20 um. It was replaced by a keeper driven from an
    inverter of the detect node, with MIM coupling so that the keeper starts in
    the right state during a supply ramp.
+
+Start-up slowed by the bypass
+   The keeper start-up charged VBP through the 4 pF bypass with well under a
+   microamp, and the ``wake`` bench at ss_cold needed 10.5 us. The start-up
+   was redesigned, see the next note.
+
+Reference that never restarted
+   The ``restart`` bench dips VDD to 0.5 V for a few microseconds with PD
+   low. The keeper stayed latched off and the reference stayed at 0.7 nA at
+   tt and ss_cold, so only a power-down cycle would have restarted it. The
+   start-up no longer latches. A detect PMOS of three bias units works against
+   an always-on sink of three 20 um long NMOS in series (about 2 uA). While
+   the reference is off the detect node falls and the injector PMOS feeds the
+   NMOS line through the power-down switch, and once the reference runs the
+   detect device wins and the injector turns off. The bench now gives 1.93,
+   1.27 and 2.90 uA after the dip at tt, ss_cold and ff_hot, the same as a
+   cold start. The sink costs the 1.6 uA that the earlier keeper saved (the
+   ``iq`` bench reads 109.2 uA at tt), which we accept for a reference that
+   recovers by itself.
 
 Bias mismatch
    With K=4 and a 2 by 2 um NMOS, six mismatch seeds gave 1.66 to 2.49 uA and
@@ -90,9 +133,9 @@ Operating point with the reference off
    off, a second DC solution that a real power-up never reaches because the
    MIM coupling sets the keeper during the supply ramp. The benches that start
    from an operating point now give ngspice a nodeset of the running
-   reference (NB 1.0 V, VBP 2.1 V). The same keeper means that a reference
-   that collapsed while running would restart only through a power-down
-   cycle, which is listed as open.
+   reference (NB 1.0 V, VBP 2.1 V). The same keeper meant that a reference
+   that collapsed while running restarted only through a power-down cycle,
+   which the non-latching start-up below mended.
 
 Power-good comparator and sequencer
 -----------------------------------

@@ -139,3 +139,40 @@ Second review
        their extracted netlists inside ldo_top against the same limits. It
        comes with the layout.
      - not built yet; listed in signoff/pending
+
+Review of the layout stage
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - VBP, which biases the tail and the 30 uA pull-up, had capacitance to
+       VSS only, so at 1 MHz it did not follow VDD and the pull-up's current
+       moved with the supply. The first circuit gave 29.9 dB (tt) and
+       28.2 dB (ss_cold), and 0.2 pF of drawn wiring to VSS would have given
+       24.2 and 22.4 dB.
+     - binding row
+     - A 4 pF MIM from VBP to VDD in ldo_buf, sized on the ``psrr`` bench,
+       and short VBP wiring in the drawn core. The extracted VBP capacitance
+       to each rail is read from the extracted netlists.
+     - ``psrr`` bench on the extracted core at every corner (row
+       psrr_1mhz); the model's path shares come with the model
+   * - L3
+     - A soft start that limits EA_OUT's slew after wake would also slow the
+       load step and push the undershoot towards its row.
+     - binding row
+     - ldo_softstart ramps only the error amplifier's reference input
+       (50 kohm into 20 pF) after PD is released and is reset by PD_HV, so
+       it carries no current once the output is up. It was signed off on the
+       schematic before ldo_ea was drawn.
+     - ``wake_noload`` at every corner (rows wake_vout_peak and
+       wake_pgtap_peak), ``step`` at every corner (row undershoot),
+       ``noise`` (stretch row noise), and ``wake_pulse``, a wake after a
+       100 ns PD pulse (rows pulse_vrefss_reset and pulse_vout_peak)

@@ -12,7 +12,8 @@ xls VDDL VDD VSS PD PD_HV PDB_HV ldo_ls
 xbias VDD VSS PD_HV PDB_HV VBP ldo_bias
 
 * regulation loop
-xea VDD VSS VBP VREF FB_EA EA_OUT ldo_ea
+xss VSS VREF PD_HV PDB_HV VREF_SS ldo_softstart
+xea VDD VSS VBP VREF_SS FB_EA EA_OUT ldo_ea
 xbuf VDD VSS VBP EA_OUT GATE ldo_buf
 xpass VDD GATE OUT VSS ldo_pass
 xdiv OUT PGTAP FB VSS ldo_div
@@ -32,6 +33,7 @@ cw_fbea FB_EA VSS 20f
 cw_pgtap PGTAP VSS 30f
 cw_vbp VBP VSS 60f
 cw_vref VREF VSS 40f
+cw_vrefss VREF_SS VSS 20f
 cw_pdhv PD_HV VSS 40f
 cw_pdbhv PDB_HV VSS 30f
 .ends ldo_core

@@ -56,49 +56,35 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l29 lab=PDB_HV}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l30 lab=NB}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l31 lab=VSS}
 T {start-up series switch, open in power-down} 1460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 400 0 0 {name=M8 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l32 lab=VBP}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l33 lab=DET}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 400 0 0 {name=M8 L=4 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l33 lab=DETB}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l34 lab=SW}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l35 lab=VSS}
-T {start-up injector, pulls VBP down and NB up} 260 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=M9 L=1 W=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l36 lab=DET}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l37 lab=NB}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l38 lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l39 lab=VSS}
-T {detect, wide so it beats M10 below the NB operating point} 660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l40 lab=DET}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l41 lab=DETB}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l43 lab=VDD}
-T {keeper, weak, off once started} 1060 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 400 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 430 0 1 {name=l44 lab=DET}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l45 lab=PDB_HV}
-C {devices/lab_pin.sym} 1420 370 0 1 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l47 lab=VDD}
-T {holds DET high in power-down} 1460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 600 0 0 {name=M12 L=1 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l48 lab=DETB}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l49 lab=DET}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l51 lab=VDD}
-T {keeper inverter} 260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 600 0 0 {name=M13 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l52 lab=DETB}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l53 lab=DET}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l55 lab=VSS}
-T {keeper inverter} 660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C1 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l56 lab=DET}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l57 lab=VDD}
-T {couples DET up with a supply ramp} 1060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C2 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 570 0 0 {name=l58 lab=DETB}
-C {devices/lab_pin.sym} 1400 630 0 0 {name=l59 lab=VSS}
-T {holds DETB low during the ramp} 1460 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l35 lab=VDD}
+T {start-up injector into NB, long so the kick stays near 20 uA} 260 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=M9 L=2 W=12 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l37 lab=VBP}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l38 lab=DETB}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l39 lab=VDD}
+T {detect, three bias units against the 2 uA sink below,
+so DETB rises once the reference carries half its current at ss} 660 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 400 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 370 0 1 {name=l40 lab=DETB}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 1020 430 0 1 {name=l42 lab=D1}
+C {devices/lab_pin.sym} 1020 400 0 1 {name=l43 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l44 lab=D1}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l46 lab=D2}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l47 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 800 0 0 {name=M12 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l48 lab=D2}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l51 lab=VSS}
+T {always-on sink, three long devices in series for about 2 uA.
+It holds DETB low whenever the reference is off, so the injector
+restarts a reference that collapsed while running} 1060 340 0 0 0.2 0.2 {}
 T {Beta-multiplier bias reference with start-up and power-down} 0 -480 0 0 0.3 0.3 {}
-T {Generated by xschem/gen/ldo_bias.py; edit the table there.} 0 -450 0 0 0.2 0.2 {}

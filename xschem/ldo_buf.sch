@@ -51,3 +51,8 @@ C {devices/lab_pin.sym} 320 -50 0 1 {name=l8 lab=GATE}
 T {follower in its own well tied to GATE, wide at
 minimum L for gm/Id near 16 and a GATE pole
 far above crossover} 420 -65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 300 120 0 1 {name=l9 lab=VBP}
+C {devices/lab_pin.sym} 300 180 0 1 {name=l10 lab=VDD}
+T {VBP bypass to VDD, about 4 pF, so that the pull-up and the
+EA tail keep their Vsg when VDD moves at 1 MHz (+5 dB of PSRR)} 420 135 0 0 0.2 0.2 {}
