@@ -6,13 +6,16 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/ldo_seq.spice
+DRAWN := ldo_ea ldo_buf ldo_bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq test check wake clean
+.PHONY: all netlists seq layout core-plot test check wake crossings clean
 
-all: netlists seq wake
+all: netlists seq layout wake
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,14 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.log)"; exit 1; }
 
 seq: $(SEQ)
+
+# Each script draws its cell in Magic and writes CELL.gds in build/layout.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/$*.log)"; exit 1; }
 
 build/seq/ldo_seq.v: rtl/ldo_seq.sv scripts/synth_seq.tcl
 	@mkdir -p $(@D)
@@ -39,7 +50,15 @@ wake: netlists seq
 	signoff sim signoff/ldo.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff build/plots/wake.png
 
-check: netlists seq test
+# picture of the drawn core for the docs; PYTHON_EXE must have the klayout module
+core-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/core_layout.png
+
+# corner crossings, outside CI; the table goes to doc/crossings.rst
+crossings: netlists seq layout
+	bash scripts/crossings.sh
+
+check: netlists seq layout test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

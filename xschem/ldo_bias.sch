@@ -33,11 +33,32 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l15 lab=NR}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 lab=VSS}
 T {8 copies of M3, K=8 lowers mirror error gain} 1460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R1 W=1 L=184 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l17 lab=NR}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l19 lab=VSS}
-T {sets 2 uA, current goes as 1/R^2} 260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1000 200 0 0 {name=R1 W=1 L=29.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1000 170 0 0 {name=lr0a lab=NR}
+C {devices/lab_pin.sym} -1000 230 0 0 {name=lr0b lab=NR1}
+C {devices/lab_pin.sym} -1020 200 0 0 {name=lr0c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -760 200 0 0 {name=R2 W=1 L=29.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -760 170 0 0 {name=lr1a lab=NR1}
+C {devices/lab_pin.sym} -760 230 0 0 {name=lr1b lab=NR2}
+C {devices/lab_pin.sym} -780 200 0 0 {name=lr1c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -520 200 0 0 {name=R3 W=1 L=29.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 170 0 0 {name=lr2a lab=NR2}
+C {devices/lab_pin.sym} -520 230 0 0 {name=lr2b lab=NR3}
+C {devices/lab_pin.sym} -540 200 0 0 {name=lr2c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -280 200 0 0 {name=R4 W=1 L=29.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -280 170 0 0 {name=lr3a lab=NR3}
+C {devices/lab_pin.sym} -280 230 0 0 {name=lr3b lab=NR4}
+C {devices/lab_pin.sym} -300 200 0 0 {name=lr3c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -40 200 0 0 {name=R5 W=1 L=29.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -40 170 0 0 {name=lr4a lab=NR4}
+C {devices/lab_pin.sym} -40 230 0 0 {name=lr4b lab=NR5}
+C {devices/lab_pin.sym} -60 200 0 0 {name=lr4c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R6 W=1 L=29.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 170 0 0 {name=lr5a lab=NR5}
+C {devices/lab_pin.sym} 200 230 0 0 {name=lr5b lab=VSS}
+C {devices/lab_pin.sym} 180 200 0 0 {name=lr5c lab=VSS}
+T {R1 to R6 in series set 2 uA, current goes as 1/R^2.
+Six segments as drawn, each head counts} 260 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 200 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l20 lab=VBP}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l21 lab=PDB_HV}

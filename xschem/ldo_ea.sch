@@ -32,7 +32,7 @@ T {tail, 6 bias units for 12 uA} 420 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -50 0 0 {name=M1
 L=4
 W=60
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 220 -50 0 1 {name=l8 lab=TAIL}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -50 0 0 {name=M2
 L=4
 W=60
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,12 @@ C {devices/lab_pin.sym} 460 -20 0 1 {name=l11 lab=EA_OUT}
 C {devices/lab_pin.sym} 460 -50 0 1 {name=l12 lab=TAIL}
 T {input pair in its own well at TAIL,
 240 um2 each for offset, gm/Id near 12.
-FB drives the output side, so EA_OUT falls as FB rises} 560 -90 0 0 0.2 0.2 {}
+FB drives the output side, so EA_OUT falls as FB rises.
+Four 15 um units per side for the common centroid} 560 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=M3
 L=14
 W=15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,7 +90,7 @@ C {devices/lab_pin.sym} 220 100 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 100 0 0 {name=M4
 L=14
 W=15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,9 +108,11 @@ C {devices/lab_pin.sym} 460 100 0 1 {name=l20 lab=VSS}
 T {mirror load, 210 um2 at long L so its gm/Id
 stays near 5 and its offset share stays small.
 Longer L moves the mirror pole below 6 MHz
-and costs phase at no load} 560 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
+and costs phase at no load.
+Two 7.5 um fingers each, interdigitated} 560 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l21 lab=EA_OUT}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l22 lab=VSS}
 T {compensation, 3 pF for a 2.6 MHz crossover
-and 4 V/us slew from the tail} 1080 90 0 0 0.2 0.2 {}
+and 4 V/us slew from the tail: 2.7 pF of MIM, and the
+drawn cell adds about 0.2 pF of wiring and junctions} 1080 90 0 0 0.2 0.2 {}
