@@ -66,7 +66,10 @@ Wake overshoot with no load
    1.4992 V at tt, ss_cold and ff_hot (power-good tap 1.2645, 1.2568 and
    1.2686 V). Once the ramp has settled the switch and resistor carry no
    current, so load steps are untouched. The 20 pF keeps kT/C at 14 uV and
-   the resistor adds 15.3 uV of the 36.5 uVrms output noise at tt.
+   the resistor adds 15.3 uV of the 36.5 uVrms output noise at tt. The ramp
+   starts at PD release but the bias reference needs about 1 us to start, so
+   OUT first jumps to about 70 % of its final value and then follows the
+   ramp (``wake`` bench at tt, doc/wake_tt.png).
 
 Noise run aborted
    An explicit operating point ahead of ``.noise`` with an input source that
@@ -136,6 +139,34 @@ Operating point with the reference off
    reference (NB 1.0 V, VBP 2.1 V). The same keeper meant that a reference
    that collapsed while running restarted only through a power-down cycle,
    which the non-latching start-up below mended.
+
+Drawn core
+----------
+
+Compensation grew in the drawing
+   The first extraction of ldo_ea put about 0.2 pF more on EA_OUT than the
+   schematic carries. Magic counts the metal4 over metal3 overlap across the
+   MIM plates as 129 fF of wiring on top of the MIM device, every pair and
+   mirror unit has its own drain diffusion (twice the schematic's junction
+   area), and EA_OUT couples 15 fF to TAIL. The ``ea_open`` bench at ss_cold
+   fell from 2.68 to 2.49 MHz, under the 2.5 MHz row. The two MIM units went
+   from 27 to 26 um square, which gives 2.65 MHz at ss_cold on the extracted
+   cell and 50.98 degrees of phase margin at ff_hot with no load.
+
+PSRR lost in the drawing
+   With the three blocks extracted the ``psrr`` bench reads 1.7 dB less at
+   1 MHz than the schematic at every corner (33.9 against 35.6 dB at tt).
+   Extracting one block at a time at tt gave 0.7 dB for ldo_ea, 0.4 dB for
+   ldo_buf and 0.7 dB for ldo_bias, so no single parasitic dominates. The
+   drawn VBP carries 6.9 fF to VSS in ldo_buf and 2.9 fF in ldo_bias against
+   its 4 pF bypass, and its 198 fF of drawn wiring to VDD helps. The row
+   keeps 12.7 dB of margin at ss_cold, so we left it there.
+
+Bias resistor heads
+   R1 is drawn as six straight segments of 29.65 um, each with its own two
+   contact heads. With the schematic's single 177.9 um device the schematic
+   read 2.08 uA at tt against 1.99 uA extracted, so the schematic now has
+   the same six segments in series (R1 to R6) and both read 1.99 uA.
 
 Power-good comparator and sequencer
 -----------------------------------

@@ -134,11 +134,14 @@ Second review
        error or extra capacitance in the drawn error amplifier would go
        unseen.
      - binding rows
-     - A configuration of kind analog will list the drawn ldo_ea, ldo_buf
-       and ldo_bias, and run dc, psrr, step and the model comparison with
-       their extracted netlists inside ldo_top against the same limits. It
-       comes with the layout.
-     - not built yet; listed in signoff/pending
+     - signoff/ldo.toml names the layouts of the drawn ldo_ea, ldo_buf and
+       ldo_bias, so every bench there runs their extracted netlists inside
+       the schematic top level against the same limits. signoff/ldo_analog.toml,
+       of kind analog, holds their DRC and LVS and one row on each block
+       alone. The model comparison comes with the model.
+     - every row of ``ldo:spec:`` on the extracted core; ``ldo_analog``
+       DRC, LVS and rows ea_dc_gain, ea_unity, buf_slew_rise and bias_unit;
+       planted fault pair_unit_crossed, which must fail the LVS of ldo_ea
 
 Review of the layout stage
 --------------------------
