@@ -223,4 +223,6 @@ Timing of the long transients
    with the tolerances that the comparator needs, while two other wake runs
    shared the machine. The whole ``.ci/run`` on a clean clone took 473 s on
    8 cores, faults included, and 528 s after the wake bench gained its
-   longer settling check.
+   longer settling check. With the soft start the wake benches run to
+   READY at 3.4 to 5 us instead of 1.3 to 1.6 us, and with the drawn core
+   extracted the whole ``.ci/run`` took 1029 s.
