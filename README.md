@@ -90,7 +90,7 @@ make crossings  # the corner crossings, outside CI, into doc/crossings.rst
 make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE with the klayout module)
 ```
 
-`make` needs matplotlib for its plot (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice, xschem, Magic, Yosys, Icarus Verilog, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1029 s (2026-12-25), faults included, of which the whole-regulator sign-off took about 17 minutes with the drawn core extracted.
+`make` needs matplotlib for its plot (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice, xschem, Magic, Yosys, Icarus Verilog, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1029 s (2026-12-25), faults included: the whole-regulator rows took 516 s and its planted faults 493 s, with the drawn core extracted.
 
 ## Ports
 
