@@ -31,9 +31,8 @@ Crossover under budget at ss_cold
    The bias unit falls by a third at ss_cold, and the loop crosses over at
    2.04 to 2.13 MHz there on the extracted core against the 2.5 MHz that
    the undershoot budget assumed (2.51 to 2.71 MHz at tt, ``loop`` bench).
-   The undershoot still comes out lowest at ss_cold (76.6 mV, ``step``
-   bench), because the pass device's Vgs moves least there, so we left the
-   tail current as it is.
+   The undershoot still comes out lowest at ss_cold (76.6 mV against
+   86.5 mV at tt, ``step`` bench), so we left the tail current as it is.
 
 Little lead from the feed-forward capacitor
    With FB at 0.8 OUT the zero and pole of the feed-forward capacitor lie only
