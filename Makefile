@@ -13,9 +13,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq layout core-plot test check wake crossings clean
+.PHONY: all netlists seq layout model core-plot test check wake crossings clean
 
-all: netlists seq layout wake
+all: netlists seq layout model wake
 
 netlists: $(NETLISTS)
 
@@ -34,6 +34,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/$*.log)"; exit 1; }
+
+# the regulator's Verilog-A model; its benches fit and compile it again at each corner
+model: build/model/ldo_model.osdi
+
+build/model/ldo_model.osdi: model/ldo_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 build/seq/ldo_seq.v: rtl/ldo_seq.sv scripts/synth_seq.tcl
 	@mkdir -p $(@D)
@@ -58,7 +65,7 @@ core-plot: layout
 crossings: netlists seq layout
 	bash scripts/crossings.sh
 
-check: netlists seq layout test
+check: netlists seq layout model test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
