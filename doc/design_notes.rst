@@ -175,6 +175,35 @@ Bias resistor heads
    read 2.08 uA at tt against 1.99 uA extracted, so the schematic now has
    the same six segments in series (R1 to R6) and both read 1.99 uA.
 
+Model
+-----
+
+Supply path counted twice
+   The first fit put the GATE node's own conductance (73 uS at tt, read with
+   VDD and VSS both at AC ground) between GATE and VDD, where it read as a
+   supply path on top of the pull-up's measured supply current. The model
+   then gave 24.4 dB at 1 MHz against the transistors' 33.9 dB. That
+   conductance now goes to VSS, and the model reads 33.0 dB (``model``
+   bench, tt).
+
+Phase margin too kind with one pole
+   With the error amplifier as one pole the model's no-load phase margin was
+   75 degrees at tt against the transistors' 57, and the tenfold output MIM
+   array left it at 53.8 degrees at ff_hot, so the model row could not see
+   the slip. The fit now takes two poles from the amplifier's gain at
+   3 MHz. The model reads 63.3, 68.3 and 57.9 degrees at tt, ss_cold and
+   ff_hot, and the slip gives 45.8, 49.8 and 41.8 degrees. We had expected
+   about 25 degrees of loss from the output pole, which 10 times 5 pF with
+   the LNA's 20 pF and the pass device's 1.1 mS at no load puts near
+   2.6 MHz, on the crossover. The ff_hot loss came out at 16 degrees,
+   because the crossover also moves down.
+
+Lowest output in the record
+   Taken while READY is high, the lowest OUT in the record was 1.4484 V,
+   because READY rises while the soft start is still ramping (OUT at READY
+   is 1.441 V on the transistors too, ``wake`` bench). The record now takes
+   it during the logic bursts, when the LNA is in use.
+
 Power-good comparator and sequencer
 -----------------------------------
 

@@ -166,7 +166,20 @@ Review of the layout stage
        and short VBP wiring in the drawn core. The extracted VBP capacitance
        to each rail is read from the extracted netlists.
      - ``psrr`` bench on the extracted core at every corner (row
-       psrr_1mhz); the model's path shares come with the model
+       psrr_1mhz); the ``model`` bench splits the transistors' PSRR at
+       1 MHz by the supply pin of each block, with the pass device's Cgd
+       and wells apart, and prints each share beside psrr_error (row
+       model_psrr)
+   * - L2
+     - A model fault planted in a drawn cell would change only the LVS
+       reference, and a fit that reads Cc with both rails at AC ground
+       would not follow the circuit.
+     - fault
+     - The model fault is the output MIM array at ten times its count in
+       ldo_cout, a cell that stays schematic and that the fit reads. A
+       project row holds the model's own phase margin to 45 degrees.
+     - planted fault cout_array_tenfold, which must fail row model_pm
+       (41.8 degrees at ff_hot with the slip, 57.9 without)
    * - L3
      - A soft start that limits EA_OUT's slew after wake would also slow the
        load step and push the undershoot towards its row.
