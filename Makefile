@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq layout model core-plot test check wake crossings clean
+.PHONY: all netlists seq layout model core-plot plots test check wake crossings clean
 
 all: netlists seq layout model wake
 
@@ -60,6 +60,11 @@ wake: netlists seq
 # picture of the drawn core for the docs; PYTHON_EXE must have the klayout module
 core-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/core_layout.png
+
+# datasheet curves and the record from the last `signoff run signoff/ldo.toml`
+plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/ldo/spec -o doc
+	$(PYTHON) scripts/plot_record.py build/signoff/ldo/spec/record/tt/record.csv doc/record.png
 
 # corner crossings, outside CI; the table goes to doc/crossings.rst
 crossings: netlists seq layout

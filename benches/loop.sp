@@ -68,6 +68,7 @@ foreach load $loads
   let pm_all[k] = 180 + phase_at_fc
   let gm_all[k] = gm
   let fc_all[k] = fc
+  wrdata loop_{$load}.csv tdb tph
   let k = k + 1
 end
 let pm_0ma = pm_all[0]

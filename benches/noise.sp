@@ -34,5 +34,9 @@ print vn_rms
 
 * the summary of every noise source, read by noise_share.py
 print all
+
+* output noise density for the datasheet
+setplot noise1
+wrdata noise.csv onoise_spectrum
 .endc
 .end

@@ -30,5 +30,6 @@ let rejection = -db(v(out)/v(vdd))
 meas ac psrr_10khz find rejection at=10k
 meas ac psrr_1mhz find rejection at=1meg
 meas ac psrr_10mhz find rejection at=10meg
+wrdata psrr.csv rejection
 .endc
 .end

@@ -25,7 +25,7 @@ CLNA OUT 0 20p
 ILNA OUT 0 PWL(0 0.5m 4u 0.5m 4.1u 8m 7u 8m 7.1u 0.5m 10u 0.5m)
 
 .control
-save v(out)
+save v(out) @ilna[current]
 tran 1n 10u
 meas tran vout_before avg v(out) from=3.5u to=4u
 meas tran vout_low min v(out) from=4u to=7u
@@ -35,5 +35,6 @@ let undershoot = (vout_before - vout_low)*1000
 let overshoot = (vout_high - vout_settled)*1000
 print undershoot
 print overshoot
+wrdata step.csv v(out) @ilna[current]
 .endc
 .end
