@@ -41,7 +41,7 @@ The error amplifier, the follower and the bias reference (ldo_ea, ldo_buf, ldo_b
 | Crossover at 0 / 0.5 / 8 mA | | 2.51 / 2.71 / 2.71 MHz | 2.04 / 2.13 / 2.13 MHz | 3.12 / 3.47 / 3.48 MHz | extracted core |
 | Bias reference after a 10 us supply ramp | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | extracted core |
 | Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 36.5 uVrms | 34.5 uVrms | 37.4 uVrms | extracted core |
-| Model PSRR error at 1 MHz | at most 3 dB | not built | | | |
+| Model PSRR at 1 MHz against the transistors | within 3 dB | 0.93 dB | 1.25 dB | 0.83 dB | model and extracted core |
 | Sequencer bench failures | 0 | 0 (RTL and gate netlist) | | | logic simulation |
 | Sequencer slack and routing | | not built | | | |
 
@@ -63,6 +63,9 @@ Project rows of our own, from the same run:
 | OUT at which PGOOD rises, 10 mismatch samples | 1.40 to 1.455 V | 1.4159 to 1.4415 V | | | schematic (divider and comparator) |
 | Average VREF shift from comparator kickback | within 0.5 mV | 0.000 mV | 0.000 mV | 0.000 mV | schematic (divider and comparator) |
 | Divider share of the output noise | at least 1 uV | 9.7 uV | 8.8 uV | 10.0 uV | extracted core |
+| Model's own phase margin, worst of 0, 0.5 and 8 mA | at least 45 deg | 63.3 deg | 68.3 deg | 57.9 deg | model |
+| Lowest OUT during logic bursts in the 200 us record | 1.455 to 1.545 V | 1.4764 V | | | model |
+| Longest READY time in the 200 us record | at most 10 us | 4.51 us | | | model and sequencer RTL |
 
 The drawn blocks alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, each block's bench on its extracted netlist):
 
@@ -75,7 +78,7 @@ The drawn blocks alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25
 
 Extraction moved the binding figures by little. Against the same circuit on its schematic netlists, PSRR at 1 MHz fell by 1.7 dB at every corner (35.6, 34.5 and 37.0 dB on the schematic), the undershoot rose by 2 mV (84.5, 74.5 and 88.9 mV) and the no-load phase margin rose by 1 to 1.5 degrees (56.1, 63.7 and 49.5 degrees), because the drawn blocks add capacitance on EA_OUT. The corner crossings (ff at 3.135 V and 85 C, ss at 3.465 V and -40 C, and resistors and capacitors at the corner opposite the transistors) are in `doc/crossings.rst`, and every row held there.
 
-The misses and everything not built yet are listed in `signoff/pending`. The whole regulator waking from power-down at tt is shown below (`make`, wake bench), then the drawn core (`make core-plot`).
+The datasheet (`doc/datasheet.rst`) gives every figure with its curves, the model's agreement and the 200 us record. The misses and everything not built yet are listed in `signoff/pending`. The whole regulator waking from power-down at tt is shown below (`make`, wake bench), then the drawn core (`make core-plot`).
 
 ![Wake at tt](doc/wake_tt.png)
 
@@ -87,10 +90,11 @@ The misses and everything not built yet are listed in `signoff/pending`. The who
 make            # netlists, the gate-level sequencer, the drawn core, and a wake run at tt with build/plots/wake.png
 make check      # builds, runs the unit tests and `signoff run` on every configuration in signoff/
 make crossings  # the corner crossings, outside CI, into doc/crossings.rst
+make plots      # the datasheet's curves from the last sign-off run
 make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE with the klayout module)
 ```
 
-`make` needs matplotlib for its plot (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice, xschem, Magic, Yosys, Icarus Verilog, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1029 s (2026-12-25), faults included: the whole-regulator rows took 516 s and its planted faults 493 s, with the drawn core extracted.
+`make`, `make plots` and the unit tests need matplotlib (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice (with its XSPICE code models), xschem, Magic, OpenVAF, Yosys, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1029 s (2026-12-25), faults included: the whole-regulator rows took 516 s and its planted faults 493 s, with the drawn core extracted.
 
 ## Ports
 
@@ -114,6 +118,7 @@ make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE wi
 | xschem/ | leaf-cell schematics |
 | layout/ | one Magic script per drawn cell (ldo_ea, ldo_buf, ldo_bias) |
 | crossings/ | the configuration of the corner crossings, kept out of CI |
+| model/ | the Verilog-A model, its fit, its bench and the 200 us record |
 | spice/ldo_top.spice | hand-written top level (ldo_core and ldo_top) |
 | rtl/ | the sequencer and its self-checking testbench |
 | benches/ | one ngspice deck per bench, and the sequencer's bench script |
