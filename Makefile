@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq layout model core-plot plots test check wake crossings clean
+.PHONY: all netlists seq flow layout model core-plot plots test check wake crossings clean
 
 all: netlists seq layout model wake
 
@@ -42,9 +42,18 @@ build/model/ldo_model.osdi: model/ldo_model.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-build/seq/ldo_seq.v: rtl/ldo_seq.sv scripts/synth_seq.tcl
+# The flow's synthesis step alone, so that the benches simulate the netlist
+# that is placed and routed. It has a work folder of its own because the
+# seq_flow bench may be running the whole flow in build/flow.
+build/seq/ldo_seq.v: rtl/ldo_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.sh)
+	rm -rf build/seq/flow
 	@mkdir -p $(@D)
-	yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
+	FLOW_WORK=build/seq/flow bash flow/run.sh synth >build/seq/synth.log 2>&1 || { echo "flow synthesis failed (see build/seq/synth.log)"; exit 1; }
+	cp build/seq/flow/results/sky130hd/ldo_seq/base/1_2_yosys.v $@
+
+# ldo_seq placed and routed by the stock OpenROAD flow in build/flow
+flow:
+	bash flow/run.sh
 
 $(SEQ): build/seq/ldo_seq.v scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py build/seq/ldo_seq.v -o $@

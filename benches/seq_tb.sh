@@ -45,12 +45,12 @@ run_bench() {
 # exit 1 on a tool or bench error
 status=0
 
-# resynthesise when the gate netlist is missing or older than the RTL
-if [ ! -f build/seq/ldo_seq.v ] || [ rtl/ldo_seq.sv -nt build/seq/ldo_seq.v ]; then
-    if ! TMPDIR=/tmp yosys -q -l "$work/synth.log" -c scripts/synth_seq.tcl >/dev/null; then
-        echo "seq_tb: synthesis failed, see $work/synth.log" >&2
-        exit 1
-    fi
+# The gate netlist is remade by the Makefile's rule, which runs the flow's
+# synthesis, so that a patched RTL is simulated as the flow maps it.
+if ! make -s build/seq/ldo_seq.v >"$work/synth.log" 2>&1; then
+    cat "$work/synth.log"
+    echo "seq_tb: synthesis failed, see $work/synth.log" >&2
+    exit 1
 fi
 
 run_bench rtl failures rtl/ldo_seq.sv rtl/ldo_seq_tb.sv || status=1

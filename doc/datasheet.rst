@@ -367,6 +367,30 @@ each of the six PD releases.
 Sequencer
 ---------
 
-ldo_seq goes through the kit's stock OpenROAD flow on sky130hd, and the
-whole-circuit benches run the gate netlist of the same synthesis on the
-kit's transistors.
+ldo_seq goes through the kit's stock OpenROAD flow on sky130hd (27 cells on
+a 50 by 50 um die, 32 MHz clock). The whole-circuit benches run the gate
+netlist of the same synthesis on the kit's transistors. The ``seq_flow``
+bench times each Liberty corner alone on the routed design with 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow (ss, 1.60 V, -40 C)
+     - fast (ff, 1.95 V, 100 C)
+   * - Setup slack
+     - at least 0 ns
+     - 21.43 ns
+     - 22.54 ns
+   * - Hold slack
+     - at least 0 ns
+     - 0.51 ns
+     - 0.18 ns
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+     -
+
+Each corner is timed with the flow's one nominal parasitic extraction, not
+with the extraction corner that would go with it.

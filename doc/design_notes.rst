@@ -238,10 +238,16 @@ Wrong decisions with the default tolerances
    rise, because PGOOD stayed low with OUT at 1.499 V.
 
 Synthesis
-   Without ``read_liberty -lib`` Yosys rejected the tie cell, ``splitnets
-   -ports`` with ``opt_clean -purge`` left READY undriven, and abc picked an
-   lpflow cell. The script reads the Liberty as a library, drops both passes
-   and keeps abc off lpflow, probe and delay cells.
+   Our first Yosys script rejected the tie cell without ``read_liberty
+   -lib``, left READY undriven with ``splitnets -ports`` and ``opt_clean
+   -purge``, and let abc pick an lpflow cell. The sequencer is now
+   synthesised by the stock OpenROAD flow's own synthesis step, which gives
+   27 cells, and the whole-circuit benches run that netlist, the one that is
+   placed and routed.
+
+Tie cell spacing in the flow
+   The synthesis keeps one conb_1, which breaks npc.2 beside some cells. The
+   flow pads it by one site on each side before every legalisation.
 
 Benches
 -------

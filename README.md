@@ -43,7 +43,8 @@ The error amplifier, the follower and the bias reference (ldo_ea, ldo_buf, ldo_b
 | Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 36.5 uVrms | 34.5 uVrms | 37.4 uVrms | extracted core |
 | Model PSRR at 1 MHz against the transistors | within 3 dB | 0.93 dB | 1.25 dB | 0.83 dB | model and extracted core |
 | Sequencer bench failures | 0 | 0 (RTL and gate netlist) | | | logic simulation |
-| Sequencer slack and routing | | not built | | | |
+| Sequencer setup / hold slack, slow and fast corners alone, 5 % derate | at least 0 ns | 21.43 / 0.18 ns | | | OpenROAD flow, `seq_flow` |
+| Sequencer routing DRC and antenna violations | 0 | 0 | | | OpenROAD flow, `seq_flow` |
 
 The release overshoot is printed by the step bench but held to no row, because the specification gives the LNA no maximum supply voltage to take a limit from.
 
@@ -122,7 +123,8 @@ make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE wi
 | spice/ldo_top.spice | hand-written top level (ldo_core and ldo_top) |
 | rtl/ | the sequencer and its self-checking testbench |
 | benches/ | one ngspice deck per bench, and the sequencer's bench script |
-| scripts/ | sequencer synthesis, gate netlist to SPICE, wake plot |
+| scripts/ | gate netlist to SPICE, crossings, burst generator and plots |
+| flow/ | the sequencer's stock OpenROAD flow configuration and its run script |
 | signoff/ | the sign-off configurations (whole regulator and drawn core), the locked limits and the pending list |
 | tests/ | unit tests, cases/ and faults/ |
 | doc/ | design review, design notes, corner crossings and plots |
