@@ -132,6 +132,15 @@ Pull-up current while running
    the regulator runs. A diode in series with a PMOS gated by VDDL draws
    2.3 nA at ff_hot with VDDL at 1.62 V and still turns on when VDDL is absent.
 
+Logic supply after the 3.3 V rail
+   With PD low while VDDL ramps up, the level shifter leaves power-down
+   near VDDL = 1 V and draws 110 to 170 uA of contention current for about
+   1.5 us (level shifter alone, every corner). The ``vddl_ramp`` bench runs
+   that sequence on the whole regulator with a 10 us ramp: OUT regulates at
+   1.4989, 1.4991 and 1.4988 V at tt, ss_cold and ff_hot (row
+   vddl_ramp_vout), and the supply current peaks at 8.1 mA while the
+   regulator wakes into its 8 mA load.
+
 Discharge current low
    The first discharge resistor (L 10.3 um) gave 1.25 mA. L 8 um gives
    1.47 mA at tt.
