@@ -17,14 +17,20 @@ PATHS = ("ls", "bias", "ea", "buf", "drain", "cgd", "wells")
 
 
 def run_model_deck(name, body, names, folder, osdi, card):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(f"* {name}\n.control\npre_osdi {osdi}\n.endc\n.include {card}\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=1200)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise fit.SimulationError(f"{name}: ngspice failed, see {name}.log")
-    return fit.read_figures(log, names)
+    return fit.run_deck(name, body, names, folder, f".control\npre_osdi {osdi}\n.endc\n.include {card}")
+
+
+PSRR_RUN = """.control
+op
+let vout = v(out)
+echo "vout = $&vout"
+ac dec 20 1k 100meg
+let rejection = -db(v(out)/v(vdd))
+meas ac psrr_10khz find rejection at=10k
+meas ac psrr_1mhz find rejection at=1meg
+meas ac psrr_10mhz find rejection at=10meg
+.endc"""
+PSRR_FIGURES = ["vout", "psrr_10khz", "psrr_1mhz", "psrr_10mhz"]
 
 
 def model_source(vdd):
@@ -39,19 +45,8 @@ CLNA OUT 0 20p
 
 
 def model_psrr(folder, osdi, card, vdd):
-    body = model_source(vdd) + """NLDO VDD 0 VREF OUT OUT PD PGOOD ldo_fit
-ILNA OUT 0 8m
-.control
-op
-let vout = v(out)
-echo "vout = $&vout"
-ac dec 20 1k 100meg
-let rejection = -db(v(out)/v(vdd))
-meas ac psrr_10khz find rejection at=10k
-meas ac psrr_1mhz find rejection at=1meg
-meas ac psrr_10mhz find rejection at=10meg
-.endc"""
-    return run_model_deck("model_psrr", body, ["vout", "psrr_10khz", "psrr_1mhz", "psrr_10mhz"], folder, osdi, card)
+    body = model_source(vdd) + "NLDO VDD 0 VREF OUT OUT PD PGOOD ldo_fit\nILNA OUT 0 8m\n" + PSRR_RUN
+    return run_model_deck("model_psrr", body, PSRR_FIGURES, folder, osdi, card)
 
 
 def model_step(folder, osdi, card, vdd):
@@ -110,17 +105,8 @@ def transistor_psrr(folder, vdd, vddl):
     body = transistor_source(vdd, vddl) + """XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB ldo_core
 ILNA OUT 0 8m
 .nodeset v(xcore.xbias.nb)=1.0 v(xcore.vbp)=2.1
-.control
-op
-let vout = v(out)
-echo "vout = $&vout"
-ac dec 20 1k 100meg
-let rejection = -db(v(out)/v(vdd))
-meas ac psrr_10khz find rejection at=10k
-meas ac psrr_1mhz find rejection at=1meg
-meas ac psrr_10mhz find rejection at=10meg
-.endc"""
-    return fit.run_deck("transistor_psrr", body, ["vout", "psrr_10khz", "psrr_1mhz", "psrr_10mhz"], folder)
+""" + PSRR_RUN
+    return fit.run_deck("transistor_psrr", body, PSRR_FIGURES, folder)
 
 
 def transistor_step(folder, vdd, vddl):

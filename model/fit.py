@@ -43,12 +43,12 @@ def read_figures(text, names):
     return found
 
 
-def run_deck(name, body, names, folder):
-    """Write a deck that includes the corner's header and netlist, run ngspice, return its figures."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+def run_deck(name, body, names, folder, preamble=None):
+    """Write a deck, by default on the corner's header and netlist, run ngspice, return its figures."""
+    if preamble is None:
+        preamble = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
     deck = Path(folder) / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    deck.write_text(f"* {name}\n{preamble}\n{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=1200)
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
