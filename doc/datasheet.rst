@@ -185,6 +185,12 @@ fixed-seed mismatch samples at each corner.
      - 34.5 uVrms
      - 37.4 uVrms
      - extracted, ``noise`` (.noise, reference excluded)
+   * - OUT after VDDL ramps up in 10 us with PD low, 8 mA
+     - 1.455 to 1.545 V
+     - 1.4989 V
+     - 1.4991 V
+     - 1.4988 V
+     - extracted, whole circuit, ``vddl_ramp``
    * - Bias reference after a supply ramp
      - at least 0.5 uA
      - 1.94 uA

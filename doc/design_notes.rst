@@ -277,4 +277,6 @@ Timing of the long transients
    8 cores, faults included, and 528 s after the wake bench gained its
    longer settling check. With the soft start the wake benches run to
    READY at 3.4 to 5 us instead of 1.3 to 1.6 us, and with the drawn core
-   extracted the whole ``.ci/run`` took 1029 s.
+   extracted the whole ``.ci/run`` took 1029 s. With the model, the record
+   and the flow added it took 1025 s, because the faults now aim at short
+   benches (the model fault at the 15 s ``model`` bench).

@@ -22,7 +22,7 @@ bedrock-rail is a 1.5 V low-dropout regulator hard macro on SKY130 for the LNA o
 
 ## Results
 
-The error amplifier, the follower and the bias reference (ldo_ea, ldo_buf, ldo_bias) are drawn. Their extracted netlists run inside the schematic top level, with the pass device, the output capacitor, the divider, the comparator and the other blocks still from their schematics. Every figure below is from `signoff run signoff/ldo.toml` on 2026-12-25, read from its `spec/values.csv` and bench logs. "Extracted core" marks a figure simulated with the three drawn blocks extracted, "schematic" one from the schematic netlists alone. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
+The error amplifier, the follower and the bias reference (ldo_ea, ldo_buf, ldo_bias) are drawn. Their extracted netlists run inside the schematic top level, with the pass device, the output capacitor, the divider, the comparator and the other blocks still from their schematics. Every figure below is from `signoff run signoff/ldo.toml` in the CI run of 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "Extracted core" marks a figure simulated with the three drawn blocks extracted, "schematic" one from the schematic netlists alone. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
 
 | Figure | Specification | tt | ss_cold | ff_hot | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -60,6 +60,7 @@ Project rows of our own, from the same run:
 | Bias reference after VDD dips to 0.5 V, PD low | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | extracted core |
 | Soft-start node at the end of a 100 ns PD pulse | -0.1 to 0.1 V | -0.4 mV | -0.4 mV | -0.4 mV | extracted core |
 | Peak of OUT after a 100 ns PD pulse, no load | at most 1.60 V | 1.4999 V | 1.4997 V | 1.5001 V | extracted core |
+| OUT after VDDL ramps up with PD low, 8 mA | 1.455 to 1.545 V | 1.4989 V | 1.4991 V | 1.4988 V | extracted core |
 | VDD current with VDDL at 0 V | at most 1 uA | 0.0014 uA | 0.0001 uA | 0.094 uA | extracted core |
 | OUT at which PGOOD rises, 10 mismatch samples | 1.40 to 1.455 V | 1.4159 to 1.4415 V | | | schematic (divider and comparator) |
 | Average VREF shift from comparator kickback | within 0.5 mV | 0.000 mV | 0.000 mV | 0.000 mV | schematic (divider and comparator) |
@@ -95,7 +96,7 @@ make plots      # the datasheet's curves from the last sign-off run
 make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE with the klayout module)
 ```
 
-`make`, `make plots` and the unit tests need matplotlib (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice (with its XSPICE code models), xschem, Magic, OpenVAF, Yosys, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1029 s (2026-12-25), faults included: the whole-regulator rows took 516 s and its planted faults 493 s, with the drawn core extracted.
+`make`, `make plots` and the unit tests need matplotlib (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice (with its XSPICE code models), xschem, Magic, OpenVAF, Yosys, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1025 s (2026-12-25), faults included: the whole-regulator rows took 512 s and its four planted faults 480 s, with the drawn core extracted, the model, the record and the flow.
 
 ## Ports
 
