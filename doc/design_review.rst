@@ -169,7 +169,11 @@ Review of the layout stage
        psrr_1mhz); the ``model`` bench splits the transistors' PSRR at
        1 MHz by the supply pin of each block, with the pass device's Cgd
        and wells apart, and prints each share beside psrr_error (row
-       model_psrr)
+       model_psrr). The three paths within 10 dB of the largest (the error
+       amplifier's, the follower's and the bias reference's supply pins,
+       -16.3, -19.0 and -21.2 dB at tt) nearly cancel, and the model
+       carries them as two fitted supply currents into EA_OUT and GATE,
+       measured with the bias reference running
    * - L2
      - A model fault planted in a drawn cell would change only the LVS
        reference, and a fit that reads Cc with both rails at AC ground
