@@ -32,6 +32,14 @@ meas ac psrr_10mhz find rejection at=10meg
 .endc"""
 PSRR_FIGURES = ["vout", "psrr_10khz", "psrr_1mhz", "psrr_10mhz"]
 
+# the step bench's load and undershoot
+STEP_LOAD = "ILNA OUT 0 PWL(0 0.5m 4u 0.5m 4.1u 8m 7u 8m 7.1u 0.5m 10u 0.5m)\n"
+STEP_MEASURE = """meas tran vout_before avg v(out) from=3.5u to=4u
+meas tran vout_low min v(out) from=4u to=7u
+let undershoot = (vout_before - vout_low)*1000
+echo "undershoot = $&undershoot"
+.endc"""
+
 
 def model_source(vdd):
     return f"""
@@ -50,15 +58,9 @@ def model_psrr(folder, osdi, card, vdd):
 
 
 def model_step(folder, osdi, card, vdd):
-    body = model_source(vdd) + """NLDO VDD 0 VREF OUT OUT PD PGOOD ldo_fit
-ILNA OUT 0 PWL(0 0.5m 4u 0.5m 4.1u 8m 7u 8m 7.1u 0.5m 10u 0.5m)
-.control
+    body = model_source(vdd) + "NLDO VDD 0 VREF OUT OUT PD PGOOD ldo_fit\n" + STEP_LOAD + """.control
 tran 1n 10u
-meas tran vout_before avg v(out) from=3.5u to=4u
-meas tran vout_low min v(out) from=4u to=7u
-let undershoot = (vout_before - vout_low)*1000
-echo "undershoot = $&undershoot"
-.endc"""
+""" + STEP_MEASURE
     return run_model_deck("model_step", body, ["undershoot"], folder, osdi, card)
 
 
@@ -110,17 +112,11 @@ ILNA OUT 0 8m
 
 
 def transistor_step(folder, vdd, vddl):
-    body = transistor_source(vdd, vddl) + """XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB ldo_core
-ILNA OUT 0 PWL(0 0.5m 4u 0.5m 4.1u 8m 7u 8m 7.1u 0.5m 10u 0.5m)
-.nodeset v(xcore.xbias.nb)=1.0 v(xcore.vbp)=2.1
+    body = transistor_source(vdd, vddl) + "XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB ldo_core\n" + STEP_LOAD + """.nodeset v(xcore.xbias.nb)=1.0 v(xcore.vbp)=2.1
 .control
 save v(out)
 tran 1n 7u
-meas tran vout_before avg v(out) from=3.5u to=4u
-meas tran vout_low min v(out) from=4u to=7u
-let undershoot = (vout_before - vout_low)*1000
-echo "undershoot = $&undershoot"
-.endc"""
+""" + STEP_MEASURE
     return fit.run_deck("transistor_step", body, ["undershoot"], folder)
 
 
