@@ -278,6 +278,6 @@ Timing of the long transients
    longer settling check. With the soft start the wake benches run to
    READY at 3.4 to 5 us instead of 1.3 to 1.6 us, and with the drawn core
    extracted the whole ``.ci/run`` took 1029 s. With the model, the record
-   and the flow added it took 1025 and 1038 s. The model fault aims at the ``model``
+   and the flow added it took 1025 to 1082 s. The model fault aims at the ``model``
    bench, which runs in about 12 s a corner, and the flow takes about a
    minute beside the wake benches.

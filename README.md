@@ -96,7 +96,7 @@ make plots      # the datasheet's curves from the last sign-off run
 make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE with the klayout module)
 ```
 
-`make`, `make plots` and the unit tests need matplotlib (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice (with its XSPICE code models), xschem, Magic, OpenVAF, Yosys, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1038 s (2026-12-25), faults included: the whole-regulator rows took 488 s and its four planted faults 524 s, with the drawn core extracted, the model, the record and the flow.
+`make`, `make plots` and the unit tests need matplotlib (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice (with its XSPICE code models), xschem, Magic, OpenVAF, Yosys, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1082 s (2026-12-25), faults included: the whole-regulator rows took 505 s and its four planted faults 547 s, with the drawn core extracted, the model, the record and the flow.
 
 ## Ports
 
