@@ -11,7 +11,7 @@ VPDBHV pdbhv_src 0 {vdd}
 RPDBHV pdbhv_src PDB_HV 1k
 
 XBIAS VDD 0 PD_HV PDB_HV VBP ldo_bias
-XEA VDD 0 VBP VREF FB EA_OUT ldo_ea
+XEA VDD 0 VBP VREF VDD FB EA_OUT ldo_ea
 XBUF VDD 0 VBP EA_OUT GATE ldo_buf
 
 * pass device as in ldo_pass, with the LNA at 8 mA

@@ -14,7 +14,8 @@ RPD pd_src PD 100
 VBUF VDD vdd_buffer 0
 XLS VDDL VDD 0 PD PD_HV PDB_HV ldo_ls
 XBIAS VDD 0 PD_HV PDB_HV VBP ldo_bias
-XEA VDD 0 VBP VREF FB EA_OUT ldo_ea
+XSS VDD 0 VBP PD_HV RAMP ldo_softstart
+XEA VDD 0 VBP VREF RAMP FB EA_OUT ldo_ea
 XBUF vdd_buffer 0 VBP EA_OUT GATE ldo_buf
 XCLAMP PD_HV GATE EA_OUT OUT 0 ldo_clamp
 XPASS VDD GATE OUT 0 ldo_pass

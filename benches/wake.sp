@@ -27,7 +27,7 @@ BLNA OUT 0 I = v(lna_ma)*1m*tanh(v(out)/0.15)
 CREADY READY 0 10f
 
 .control
-save v(out) v(ready) v(pgood) v(vddl) v(xdut.xcore.gate)
+save v(out) v(ready) v(pgood) v(vddl) v(xdut.xcore.gate) v(vref)
 * The comparator regenerates in well under a nanosecond, and with the
 * default tolerances ngspice steps over the decision and latches the wrong
 * side (at ff_hot even with a 0.25 ns step). Tighter tolerances give the
@@ -47,6 +47,13 @@ let outside = abs(v(out) - vout) gt 0.02*vout
 let late = vecmax(outside*(time lt 11u)*time)
 let t_settle = (late - t_release)*1e6
 meas tran vout_at_ready find v(out) at=$&ready_at
+
+* The VREF pin behind its 10 kohm source, from PD release until the load
+* cycling starts. A load step moves TAIL, and the VREF device's gate charge
+* with it, so the cycling is left out.
+let vref_offset = abs(v(vref) - 1.2)*1000
+meas tran vref_excursion_mv max vref_offset from=0.5u to=11u
+meas tran vref_cycling_mv max vref_offset from=11u to=15u
 
 * load cycling after READY
 let high = v(ready) gt threshold

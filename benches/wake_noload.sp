@@ -22,7 +22,7 @@ CLNA OUT 0 20p
 CREADY READY 0 10f
 
 .control
-save v(out) v(ready) v(vddl) v(xdut.xcore.pgtap)
+save v(out) v(ready) v(vddl) v(xdut.xcore.pgtap) v(vref)
 * The comparator regenerates in well under a nanosecond, and with the
 * default tolerances ngspice steps over the decision and latches the wrong
 * side (at ff_hot even with a 0.25 ns step). Tighter tolerances give the
@@ -37,6 +37,8 @@ meas tran ready_at when v(ready)=$&threshold rise=1 from=0.5u
 let t_ready = (ready_at - t_release)*1e6
 meas tran vout_at_ready find v(out) at=$&ready_at
 meas tran vout avg v(out) from=7.5u to=8u
+let vref_offset = abs(v(vref) - 1.2)*1000
+meas tran vref_excursion_mv max vref_offset from=0.5u to=8u
 print t_ready
 .endc
 .end

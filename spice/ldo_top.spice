@@ -12,8 +12,8 @@ xls VDDL VDD VSS PD PD_HV PDB_HV ldo_ls
 xbias VDD VSS PD_HV PDB_HV VBP ldo_bias
 
 * regulation loop
-xss VSS VREF PD_HV PDB_HV VREF_SS ldo_softstart
-xea VDD VSS VBP VREF_SS FB_EA EA_OUT ldo_ea
+xss VDD VSS VBP PD_HV RAMP ldo_softstart
+xea VDD VSS VBP VREF RAMP FB_EA EA_OUT ldo_ea
 xbuf VDD VSS VBP EA_OUT GATE ldo_buf
 xpass VDD GATE OUT VSS ldo_pass
 xdiv OUT PGTAP FB VSS ldo_div
@@ -23,17 +23,14 @@ xclamp PD_HV GATE EA_OUT OUT VSS ldo_clamp
 * power-good
 xpg VDDL VSS CLK PGTAP VREF PGOOD ldo_pgcomp
 
-* estimated wire loads
-* GATE runs along the 2 mm pass array and OUT is the wide output bus.
-cw_gate GATE VSS 150f
-cw_out OUT VSS 300f
+* estimated wire loads between the blocks
 cw_ea EA_OUT VSS 30f
 cw_fb FB VSS 20f
 cw_fbea FB_EA VSS 20f
 cw_pgtap PGTAP VSS 30f
 cw_vbp VBP VSS 60f
 cw_vref VREF VSS 40f
-cw_vrefss VREF_SS VSS 20f
+cw_ramp RAMP VSS 20f
 cw_pdhv PD_HV VSS 40f
 cw_pdbhv PDB_HV VSS 30f
 .ends ldo_core

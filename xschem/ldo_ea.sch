@@ -8,6 +8,7 @@ C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=VBP}
 C {devices/ipin.sym} 0 -220 0 0 {name=p4 lab=VREF}
+C {devices/ipin.sym} 0 -210 0 0 {name=p7 lab=RAMP}
 C {devices/ipin.sym} 0 -200 0 0 {name=p5 lab=FB}
 C {devices/opin.sym} 0 -160 0 0 {name=p6 lab=EA_OUT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=MT
@@ -46,7 +47,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 220 -80 0 1 {name=l5 lab=TAIL}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l6 lab=VREF}
 C {devices/lab_pin.sym} 220 -20 0 1 {name=l7 lab=MIRROR}
-C {devices/lab_pin.sym} 220 -50 0 1 {name=l8 lab=TAIL}
+C {devices/lab_pin.sym} 220 -50 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -50 0 0 {name=M2
 L=4
 W=60
@@ -64,8 +65,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 460 -80 0 1 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l10 lab=FB}
 C {devices/lab_pin.sym} 460 -20 0 1 {name=l11 lab=EA_OUT}
-C {devices/lab_pin.sym} 460 -50 0 1 {name=l12 lab=TAIL}
-T {input pair in its own well at TAIL,
+C {devices/lab_pin.sym} 460 -50 0 1 {name=l12 lab=VDD}
+T {input pair in a well tied to VDD, so that the VREF device
+draws no gate charge while TAIL moves at wake.
 240 um2 each for offset, gm/Id near 12.
 FB drives the output side, so EA_OUT falls as FB rises.
 Four 15 um units per side for the common centroid} 560 -90 0 0 0.2 0.2 {}
@@ -116,3 +118,24 @@ C {devices/lab_pin.sym} 1000 130 0 1 {name=l22 lab=VSS}
 T {compensation, 3 pF for a 2.6 MHz crossover
 and 4 V/us slew from the tail: 2.7 pF of MIM, and the
 drawn cell adds about 0.2 pF of wiring and junctions} 1080 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -350 0 0 {name=MR
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -380 0 1 {name=l23 lab=TAIL}
+C {devices/lab_pin.sym} 180 -350 0 0 {name=l24 lab=RAMP}
+C {devices/lab_pin.sym} 220 -320 0 1 {name=l25 lab=MIRROR}
+C {devices/lab_pin.sym} 220 -350 0 1 {name=l26 lab=VDD}
+T {soft-start input beside M1: the lower of VREF and RAMP leads.
+Small, so that it is off once RAMP is a few tens of mV above VREF
+and adds little capacitance to MIRROR and TAIL} 320 -380 0 0 0.2 0.2 {}
