@@ -12,13 +12,13 @@ C {devices/ipin.sym} 0 -320 0 0 {name=p5 lab=VREF}
 C {devices/opin.sym} 0 -300 0 0 {name=p6 lab=PGOOD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M1 L=1 W=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=XP}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=PGTAP}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=PGTAP_IN}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
 T {input pair, 5 V oxide for PGTAP at VDD in a fault, 4 um2 gate for offset} 260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 L=1 W=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=XN}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=VREF}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=VREF_IN}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
 T {input pair, matched to M1, same 5 V oxide} 660 -60 0 0 0.2 0.2 {}
@@ -184,12 +184,23 @@ C {devices/lab_pin.sym} 1780 800 0 0 {name=l114 lab=QB}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l116 lab=VSS}
 T {output inverter} 1860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C1 W=18.7 L=18.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 770 0 0 {name=l117 lab=PGTAP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C1 W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 770 0 0 {name=l117 lab=PGTAP_IN}
 C {devices/lab_pin.sym} 2200 830 0 0 {name=l118 lab=VSS}
-T {about 0.7 pF, so PGTAP carries the same total capacitance as VREF with its 0.3 pF EA load and the kickback stays common mode} 2260 740 0 0 0.2 0.2 {}
+T {about 0.5 pF, equal to C2 behind an equal resistor, so the kickback stays common mode} 2260 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C2 W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l119 lab=VREF}
+C {devices/lab_pin.sym} 200 970 0 0 {name=l119 lab=VREF_IN}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l120 lab=VSS}
-T {about 0.5 pF, absorbs the input-pair kickback charge so the VREF ripple stays small} 260 940 0 0 0.2 0.2 {}
+T {about 0.5 pF, absorbs the input pair's kickback charge behind R2} 260 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=R1 W=1 L=156 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l121 lab=PGTAP}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=l122 lab=PGTAP_IN}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l123 lab=VSS}
+T {50 kohm, matched to R2} 660 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R2 W=1 L=156 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 970 0 0 {name=l124 lab=VREF}
+C {devices/lab_pin.sym} 1000 1030 0 0 {name=l125 lab=VREF_IN}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l126 lab=VSS}
+T {50 kohm: with C2 it keeps the kickback off the VREF pin,
+which the error amplifier shares (about 1 mV left at the pin)} 1060 940 0 0 0.2 0.2 {}
 T {StrongARM latch and NAND SR latch on VDDL, evaluates while CLK is high} 0 -480 0 0 0.3 0.3 {}
