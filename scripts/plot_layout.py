@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the built GDS of the drawn core side by side into doc/core_layout.png."""
+"""Draw the built GDS of the drawn cells side by side into doc/core_layout.png."""
 
 import os
 import sys
@@ -8,16 +8,16 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["ldo_ea", "ldo_buf", "ldo_bias"]
+CELLS = ["ldo_ea", "ldo_buf", "ldo_bias", "ldo_pass", "ldo_cout"]
 GAP_UM = 10.0
 LABEL_LAYER = (255, 0)
 
 
 def main(build, target):
     sources = [(name, Path(build) / f"{name}.gds") for name in CELLS]
-    sources = [(name, path) for name, path in sources if path.exists()]
-    if not sources:
-        sys.exit(f"no GDS of {', '.join(CELLS)} in {build}: run make layout first")
+    missing = [name for name, path in sources if not path.exists()]
+    if missing:
+        sys.exit(f"no GDS of {', '.join(missing)} in {build}: run make layout first")
 
     # gather the cells into one layout, left to right on a common bottom edge
     core = db.Layout()
