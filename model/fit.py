@@ -11,9 +11,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 TWO_PI = 2.0 * math.pi
 F_HIGH = 1e6
 F_POLE = 3e6
+F_MID = 300e3
+F_RAMP = 100e3
+RAMP_LOW = 0.6
+RAMP_HEADROOM = 0.2
 
 
 class SimulationError(RuntimeError):
@@ -43,10 +48,30 @@ def read_figures(text, names):
     return found
 
 
-def run_deck(name, body, names, folder, preamble=None):
+def corner_temperature():
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+def check_temperature(log, temperature, name="ngspice"):
+    """Every analysis in the log must run at the corner's temperature."""
+    try:
+        found = [float(word) for word in TEMPERATURE.findall(log)]
+    except ValueError:
+        raise SimulationError(f"{name}: garbled temperature in the log") from None
+    if not found:
+        raise SimulationError(f"{name}: the log gives no analysis temperature")
+    wrong = sorted({value for value in found if abs(value - temperature) > 1e-3})
+    if wrong:
+        shown = ", ".join(f"{value:g}" for value in wrong)
+        raise SimulationError(f"{name}: ran at {shown} C, not at the corner's {temperature:g} C")
+
+
+def run_deck(name, body, names, folder, preamble=None, temperature=None):
     """Write a deck, by default on the corner's header and netlist, run ngspice, return its figures."""
     if preamble is None:
         preamble = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
+    if temperature is None:
+        temperature = corner_temperature()
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(f"* {name}\n{preamble}\n{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=1200)
@@ -54,6 +79,7 @@ def run_deck(name, body, names, folder, preamble=None):
     (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
         raise SimulationError(f"{name}: ngspice failed, see {name}.log")
+    check_temperature(log, temperature, name)
     return read_figures(log, names)
 
 
@@ -102,21 +128,28 @@ def fit_square_law(current, voltage, conductance):
     return {"k": current / overdrive ** 2, "vt": voltage - overdrive}
 
 
-def fit_amplifier(gm, gain_low, gain_high, frequency=F_POLE):
-    """Two poles from the gain at one frequency: gain_low / gain = (1 + s tau_1)(1 + s tau_2).
+def fit_amplifier(gm, gain_low, gain_mid, gain_high, frequency_mid=F_MID, frequency_high=F_POLE):
+    """One pole from go and c, and a second of time constant tau_2, as -gm / ((go + s c)(1 + s tau_2)).
 
-    The low-frequency gain gives go, and tau_1 = c / go.
+    go comes from the low-frequency gain, c from the gain's magnitude in the
+    mid band, where the amplifier is an integrator, and tau_2 from the phase at
+    the high frequency. The amplifier is no exact two-pole circuit, so a fit
+    through the high point alone puts c about 4 % high.
     """
-    omega = TWO_PI * frequency
-    ratio = gain_low / gain_high
-    product = (1.0 - ratio.real) / omega ** 2
-    total = ratio.imag / omega
-    if total <= 0.0 or product <= 0.0 or total * total < 4.0 * product:
-        raise ValueError(f"amplifier response {gain_high} at {frequency:g} Hz has no two real poles")
-    spread = math.sqrt(total * total - 4.0 * product)
-    tau_1 = (total + spread) / 2.0
     go = gm / abs(gain_low)
-    return {"go": go, "c": go * tau_1, "tau_2": (total - spread) / 2.0}
+    omega_mid = TWO_PI * frequency_mid
+    omega_high = TWO_PI * frequency_high
+    tau_2 = 0.0
+    for _ in range(4):
+        admittance = gm / (abs(gain_mid) * abs(1.0 + 1j * omega_mid * tau_2))
+        if admittance <= go:
+            raise ValueError(f"amplifier gain {abs(gain_mid):g} at {frequency_mid:g} Hz is not below its DC gain")
+        c = math.sqrt(admittance * admittance - go * go) / omega_mid
+        ratio = -gm / ((go + 1j * omega_high * c) * gain_high)
+        tau_2 = math.tan(cmath.phase(ratio)) / omega_high
+        if not 0.0 < tau_2 < 1.0 / omega_high:
+            raise ValueError(f"amplifier response {gain_high} at {frequency_high:g} Hz has no second pole")
+    return {"go": go, "c": c, "tau_2": tau_2}
 
 
 def fit_admittance(admittance, frequency=F_HIGH):
@@ -137,9 +170,51 @@ def fit_divider(beta, response, resistance, frequency=F_HIGH):
     return {"r_top": r_top, "r_bot": r_bot, "c_ff": c_ff, "c_fb": c_total - c_ff}
 
 
-def fit_first_order(magnitude, frequency):
-    """Time constant of a single pole from its magnitude at one frequency."""
-    return math.sqrt(1.0 / magnitude ** 2 - 1.0) / (TWO_PI * frequency)
+def fit_softstart(current, knee_current, headroom, admittance, frequency, reset_current, ramp_voltage):
+    """Ramp current source, its knee near VDD, the ramp capacitance and the power-down reset.
+
+    The source is modelled as i_ss tanh((VDD - RAMP) / v_knee), so the current at
+    a headroom of one knee gives v_knee.
+    """
+    ratio = knee_current / current
+    if not 0.0 < ratio < 1.0:
+        raise ValueError(f"ramp current {knee_current:g} A near VDD against {current:g} A has no knee")
+    return {"i_ss": current, "v_knee": headroom / math.atanh(ratio),
+            "c_ss": abs(admittance.imag) / (TWO_PI * frequency), "g_reset": reset_current / ramp_voltage}
+
+
+def smooth_minimum(first, second, width):
+    return 0.5 * (first + second - math.sqrt((first - second) ** 2 + width * width))
+
+
+def fit_ramp_lead(vref, fb_settled, ramp_low, fb_low, fb_equal):
+    """Offset and width of the smooth minimum between VREF and RAMP + v_lead.
+
+    FB is read with RAMP well above VREF (fb_settled), with RAMP low, where it
+    leads (fb_low), and with RAMP at VREF (fb_equal). The amplifier's own offset
+    (fb_settled - vref) is taken out of the last two. A smooth minimum m of a
+    and b with width w obeys 4 (a - m)(b - m) = w^2, which gives each unknown
+    from the other.
+    """
+    offset = fb_settled - vref
+    low = fb_low - offset
+    equal = fb_equal - offset
+    if not low < vref or not equal < vref:
+        raise ValueError(f"FB with RAMP low ({fb_low:g} V) or at VREF ({fb_equal:g} V) is not below VREF")
+    width = 0.0
+    for _ in range(20):
+        lead = low + width * width / (4.0 * (vref - low)) - ramp_low
+        if vref + lead <= equal:
+            raise ValueError(f"FB at RAMP = VREF ({fb_equal:g} V) is not below RAMP + {lead:g} V")
+        width = 2.0 * math.sqrt((vref - equal) * (vref + lead - equal))
+    return {"v_lead": lead, "w_lead": width}
+
+
+def check_holder(holder_current, pullup_current, share=0.01):
+    """The element holding GATE at AC may carry no more than a small share of the pull-up current."""
+    if not holder_current <= share * pullup_current:
+        raise SimulationError(f"GATE holder carries {holder_current:.3g} A, more than "
+                              f"{share:.0%} of the pull-up's {pullup_current:.3g} A")
 
 
 # Block runs
@@ -180,26 +255,32 @@ ac lin 1 {F_HIGH} {F_HIGH}
 
 
 def core_block(folder, vdd, gate_voltage, loads):
-    """Bias, error amplifier and follower with GATE held at its working point.
+    """Bias, error amplifier and follower at the working point that the pass device needs.
 
-    EA_OUT is fed back to FB through a large inductor, so the amplifier sits at
-    its working point at DC and is open at every frequency that is measured.
+    At DC, GATE is fed back to FB through a level shift and a large inductor, so
+    the amplifier sets GATE to gate_voltage and the follower carries the pull-up's
+    current. At AC the inductor is open and GATE is held through a large
+    capacitor, so the amplifier is open at every frequency that is measured.
     """
     body = f"""
 VSUP VDD 0 dc {vdd} ac 0
 VPDHV pd_hv 0 0
 VPDBHV pdb_hv 0 {vdd}
-VREFSRC vref 0 1.2
+VREFSRC vref 0 dc 1.2 ac 0
+VRAMP ramp 0 dc {vdd}
 VBIAS VDD vdd_bias 0
 VEAS VDD vdd_ea 0
 VBUF VDD vdd_buf 0
+VFOLLOW follower_drain 0 0
 XBIAS vdd_bias 0 pd_hv pdb_hv vbp ldo_bias
-XEA vdd_ea 0 vbp vref fb ea_out ldo_ea
-XBUF vdd_buf 0 vbp ea_out gate ldo_buf
-VGATE gate 0 dc {gate_voltage} ac 0
+XEA vdd_ea 0 vbp vref ramp fb ea_out ldo_ea
+XBUF vdd_buf follower_drain vbp ea_out gate ldo_buf
+CHOLD gate hold 1
+VGATE hold 0 dc 0 ac 0
+VSHIFT gate shifted dc {gate_voltage - 1.2}
+LDC shifted fb 1g
 CVBP vbp 0 {loads.get("VBP", 0.0)}
 CEA ea_out 0 {loads.get("EA_OUT", 0.0)}
-LDC ea_out fb 1g
 CAC fb drive 1
 VDRIVE drive 0 dc 0 ac 0
 VEAG ea_out eag 0
@@ -209,22 +290,32 @@ CEAG eag 0 1e-30
 op
 let i_tail = abs(i(veas))
 let i_pullup = abs(i(vbuf))
-let i_follower = abs(i(vbuf) - i(vgate))
+let i_follower = abs(i(vfollow))
+let i_holder = abs(i(vgate)) + abs(i(vshift))
 let v_ea = v(ea_out)
+let v_gate = v(gate)
+let v_fb = v(fb)
 let v_vbp = v(vbp)
 echo "i_tail = $&i_tail"
 echo "i_pullup = $&i_pullup"
 echo "i_follower = $&i_follower"
+echo "i_holder = $&i_holder"
 echo "v_ea = $&v_ea"
+echo "v_gate = $&v_gate"
+echo "v_fb = $&v_fb"
 echo "v_vbp = $&v_vbp"
 alter @vdrive[acmag] = 1
 ac lin 1 100 100
 {echo_complex("gain_low", "v(ea_out)/v(fb)")}
+ac lin 1 {F_MID} {F_MID}
+{echo_complex("gain_mid", "v(ea_out)/v(fb)")}
 ac lin 1 {F_POLE} {F_POLE}
 {echo_complex("gain_high", "v(ea_out)/v(fb)")}
 alter ceag capacitance = 1
 ac lin 1 100 100
 {echo_complex("gm", "i(veag)/v(fb)")}
+ac lin 1 {F_HIGH} {F_HIGH}
+{echo_complex("fb_input", "i(vdrive)")}
 alter @vdrive[acmag] = 0
 alter @vsup[acmag] = 1
 ac lin 1 {F_HIGH} {F_HIGH}
@@ -238,9 +329,24 @@ alter @veag[acmag] = 0
 alter @vgate[acmag] = 1
 ac lin 1 {F_HIGH} {F_HIGH}
 {echo_complex("gate_self", "i(vgate)")}
+alter @vgate[acmag] = 0
+alter @vrefsrc[acmag] = 1
+ac lin 1 {F_HIGH} {F_HIGH}
+{echo_complex("vref_ea", "i(vrefsrc)")}
+alter @vrefsrc[acmag] = 0
+alter vramp dc = {RAMP_LOW}
+op
+let fb_ramp_low = v(fb)
+echo "fb_ramp_low = $&fb_ramp_low"
+alter vramp dc = 1.2
+op
+let fb_ramp_equal = v(fb)
+echo "fb_ramp_equal = $&fb_ramp_equal"
 .endc"""
-    names = ["i_tail", "i_pullup", "i_follower", "v_ea", "v_vbp"]
-    for stem in ("gain_low", "gain_high", "gm", "ea_from_supply", "gate_from_supply", "follower", "gate_self"):
+    names = ["i_tail", "i_pullup", "i_follower", "i_holder", "v_ea", "v_gate", "v_fb", "v_vbp",
+             "fb_ramp_low", "fb_ramp_equal"]
+    for stem in ("gain_low", "gain_mid", "gain_high", "gm", "fb_input", "ea_from_supply", "gate_from_supply",
+                 "follower", "gate_self", "vref_ea"):
         names += [stem + "_re", stem + "_im"]
     return run_deck("core_block", body, names, folder)
 
@@ -277,19 +383,53 @@ ac lin 1 {F_HIGH} {F_HIGH}
 
 
 def softstart_block(folder, vdd):
-    frequency = 100e3
+    """The ramp node held at RAMP_LOW, and once near VDD, while running and in power-down."""
     body = f"""
-VREFSRC vref_src 0 dc 1.2 ac 1
-RREF vref_src vref 10k
+VSUP VDD 0 {vdd}
 VPDHV pd_hv 0 0
 VPDBHV pdb_hv 0 {vdd}
-XSS 0 vref pd_hv pdb_hv vref_ss ldo_softstart
+XBIAS VDD 0 pd_hv pdb_hv vbp ldo_bias
+XSS VDD 0 vbp pd_hv ramp ldo_softstart
+VRAMP ramp 0 dc {RAMP_LOW} ac 0
+.nodeset v(xbias.nb)=1.0 v(vbp)=2.1
 .control
-ac lin 1 {frequency} {frequency}
-let ramp = abs(v(vref_ss))
-echo "ramp = $&ramp"
+op
+let i_unit = abs(i(vramp))
+echo "i_unit = $&i_unit"
+alter @vramp[acmag] = 1
+ac lin 1 {F_RAMP} {F_RAMP}
+{echo_complex("ramp", "i(vramp)")}
+alter @vramp[acmag] = 0
+alter vramp dc = {vdd - RAMP_HEADROOM}
+op
+let i_knee = abs(i(vramp))
+echo "i_knee = $&i_knee"
+alter vramp dc = {RAMP_LOW}
+alter vpdhv dc = {vdd}
+alter vpdbhv dc = 0
+op
+let i_reset = abs(i(vramp))
+echo "i_reset = $&i_reset"
 .endc"""
-    return run_deck("softstart_block", body, ["ramp"], folder), frequency
+    return run_deck("softstart_block", body, ["i_unit", "i_knee", "i_reset", "ramp_re", "ramp_im"], folder)
+
+
+def reference_block(folder, vddl):
+    """The power-good comparator's VREF pin, idle with CLK low."""
+    body = f"""
+VLOGIC VDDL 0 {vddl}
+VCLK clk 0 0
+VTAP pgtap 0 1.2
+VREFSRC vref 0 dc 1.2 ac 1
+XPG VDDL 0 clk pgtap vref pgood ldo_pgcomp
+.control
+op
+let i_vref_dc = abs(i(vrefsrc))
+echo "i_vref_dc = $&i_vref_dc"
+ac lin 1 {F_HIGH} {F_HIGH}
+{echo_complex("vref_pg", "i(vrefsrc)")}
+.endc"""
+    return run_deck("reference_block", body, ["i_vref_dc", "vref_pg_re", "vref_pg_im"], folder)
 
 
 def clamp_block(folder, vdd):
@@ -310,6 +450,7 @@ echo "g_discharge = $&g_discharge"
 
 
 def fit_all(folder, vdd, vddl, temp):
+    """Model parameters at one corner, and the block figures that they come from."""
     ut = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
     omega = TWO_PI * F_HIGH
     loads = wire_loads()
@@ -329,8 +470,10 @@ def fit_all(folder, vdd, vddl, temp):
 
     gate_voltage = device["vg_strong2"]
     core = core_block(folder, drain_vdd, gate_voltage, loads)
+    check_holder(core["i_holder"], core["i_pullup"])
     gm = abs(complex_figure(core, "gm"))
-    amplifier = fit_amplifier(gm, complex_figure(core, "gain_low"), complex_figure(core, "gain_high"))
+    amplifier = fit_amplifier(gm, complex_figure(core, "gain_low"), complex_figure(core, "gain_mid"),
+                              complex_figure(core, "gain_high"))
     params.update(gm_ea=gm, go_ea=amplifier["go"], c_ea=amplifier["c"], tau_2=amplifier["tau_2"],
                   i_tail=core["i_tail"])
 
@@ -338,28 +481,40 @@ def fit_all(folder, vdd, vddl, temp):
     params["g_ea_vdd"], params["c_ea_vdd"] = fit_admittance(complex_figure(core, "ea_from_supply"))
     params["g_pu_vdd"], params["c_pu_vdd"] = fit_admittance(complex_figure(core, "gate_from_supply"))
 
+    # follower at the pull-up's current, GATE free at DC
     follower_gm = abs(complex_figure(core, "follower"))
-    follower = fit_square_law(core["i_follower"], gate_voltage - core["v_ea"], follower_gm)
+    follower = fit_square_law(core["i_follower"], core["v_gate"] - core["v_ea"], follower_gm)
     params.update(k_f=follower["k"], vt_f=follower["vt"], i_pu=core["i_pullup"])
     gate_self = complex_figure(core, "gate_self")
     params["g_gate"] = max(abs(gate_self.real) - follower_gm, 0.0)
-    params["v_gate0"] = gate_voltage
+    params["v_gate0"] = core["v_gate"]
     params["c_gate"] = abs(gate_self.imag) / omega + loads.get("GATE", 0.0)
+    params.update(fit_ramp_lead(1.2, core["v_fb"], RAMP_LOW, core["fb_ramp_low"], core["fb_ramp_equal"]))
+
+    # VREF sees the gates of the amplifier and the power-good comparator
+    reference = reference_block(folder, vddl)
+    c_vref_pg = abs(complex_figure(reference, "vref_pg").imag) / omega
+    params["c_vref"] = abs(complex_figure(core, "vref_ea").imag) / omega + c_vref_pg + loads.get("VREF", 0.0)
 
     divider = divider_block(folder, loads)
     params.update(fit_divider(divider["beta"], complex_figure(divider, "divider"), divider["r_total"]))
+    params["c_fb"] += abs(complex_figure(core, "fb_input").imag) / omega
     params["pg_ratio"] = divider["pg_ratio"]
 
     output = output_block(folder)
     params["c_out"] = abs(complex_figure(output, "cout").imag) / omega + loads.get("OUT", 0.0)
 
-    ramp, frequency = softstart_block(folder, vdd)
-    params["tau_ss"] = fit_first_order(ramp["ramp"], frequency)
+    ramp = softstart_block(folder, vdd)
+    params.update(fit_softstart(ramp["i_unit"], ramp["i_knee"], RAMP_HEADROOM, complex_figure(ramp, "ramp"), F_RAMP,
+                                ramp["i_reset"], RAMP_LOW))
+    params["c_ss"] += loads.get("RAMP", 0.0)
 
     params.update(clamp_block(folder, vdd))
     params["vdd0"] = drain_vdd
     params["vddl"] = vddl
-    return params
+    report = {"i_follower": core["i_follower"], "i_pullup": core["i_pullup"], "i_holder": core["i_holder"],
+              "g_follower": follower_gm, "v_gate": core["v_gate"], "i_vref_dc": reference["i_vref_dc"]}
+    return params, report
 
 
 def compile_model(folder):
@@ -374,11 +529,11 @@ def compile_model(folder):
 def fit_here():
     """Fit at the corner that signoff gives, and write the card and the compiled model beside the runs."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    params = fit_all(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDL", "1.8")),
-                     float(os.environ["SIGNOFF_TEMP"]))
+    params, report = fit_all(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDL", "1.8")),
+                             corner_temperature())
     card = folder / "ldo_model.lib"
     card.write_text(model_card(params))
-    return folder, params, card, compile_model(folder)
+    return folder, params, report, card, compile_model(folder)
 
 
 def model_card(params, name="ldo_fit"):
@@ -387,8 +542,8 @@ def model_card(params, name="ldo_fit"):
 
 
 def main():
-    _, params, _, _ = fit_here()
-    for key, value in sorted(params.items()):
+    _, params, report, _, _ = fit_here()
+    for key, value in sorted(params.items()) + sorted(report.items()):
         print(f"fit_{key} = {value:.6g}")
 
 

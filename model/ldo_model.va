@@ -5,10 +5,16 @@
 module ldo_model(VDD, VSS, VREF, OUT, SENSE, PD, PGOOD);
     inout VDD, VSS, VREF, OUT, SENSE, PD, PGOOD;
     electrical VDD, VSS, VREF, OUT, SENSE, PD, PGOOD;
-    electrical ss, fb, amp, ea, gate;
+    electrical ramp, fb, amp, ea, gate;
 
     // soft start and power-down
-    parameter real tau_ss = 1e-6;
+    parameter real i_ss = 2e-6;
+    parameter real c_ss = 3.2e-12;
+    parameter real v_knee = 0.2;
+    parameter real g_reset = 1e-3;
+    parameter real v_lead = 0.05;
+    parameter real w_lead = 0.05;
+    parameter real c_vref = 0.6e-12;
     parameter real vddl = 1.8;
     parameter real vdd0 = 3.3;
     parameter real g_clamp = 1e-3;
@@ -52,7 +58,7 @@ module ldo_model(VDD, VSS, VREF, OUT, SENSE, PD, PGOOD);
     parameter real pg_ratio = 0.8421;
     parameter real pg_width = 2e-3;
 
-    real ut, run, vgs_eff, vsg_eff, i_pass, i_follow, i_pullup, i_amp;
+    real ut, run, lead, reference, vgs_eff, vsg_eff, i_pass, i_follow, i_pullup, i_amp;
 
     analog begin
         ut = $vt;
@@ -60,9 +66,15 @@ module ldo_model(VDD, VSS, VREF, OUT, SENSE, PD, PGOOD);
         // 1 while running, 0 in power-down
         run = 1.0 / (1.0 + exp((V(PD, VSS) - 0.5 * vddl) / 0.02));
 
-        // soft start: VREF through tau_ss, shorted to VSS in power-down
-        I(ss, VSS) <+ ddt(V(ss, VSS)) + (V(ss, VSS) - run * V(VREF, VSS)) / tau_ss
-                      + (1.0 - run) * V(ss, VSS) * 100.0 / tau_ss;
+        // soft start: one current source charges the ramp towards VDD, and
+        // power-down empties it
+        I(ramp, VSS) <+ c_ss * ddt(V(ramp, VSS)) - run * i_ss * tanh(V(VDD, ramp) / v_knee)
+                        + (1.0 - run) * g_reset * V(ramp, VSS);
+
+        // the lower of VREF and the ramp leads; VREF itself sees only gates
+        lead = V(ramp, VSS) + v_lead;
+        reference = 0.5 * (V(VREF, VSS) + lead - sqrt((V(VREF, VSS) - lead) * (V(VREF, VSS) - lead) + w_lead * w_lead));
+        I(VREF, VSS) <+ c_vref * ddt(V(VREF, VSS));
 
         // divider with its feed-forward capacitor
         I(SENSE, fb) <+ V(SENSE, fb) / r_top + c_ff * ddt(V(SENSE, fb));
@@ -70,7 +82,7 @@ module ldo_model(VDD, VSS, VREF, OUT, SENSE, PD, PGOOD);
 
         // error amplifier: tanh-limited gm into go_ea and c_ea, FB lowers EA_OUT,
         // and its second pole (mirror and follower input) as an RC of tau_2
-        i_amp = run * i_tail * tanh(gm_ea * (V(ss, VSS) - V(fb, VSS)) / i_tail);
+        i_amp = run * i_tail * tanh(gm_ea * (reference - V(fb, VSS)) / i_tail);
         I(VSS, amp) <+ i_amp;
         I(amp, VSS) <+ go_ea * V(amp, VSS) + c_ea * ddt(V(amp, VSS));
         I(VSS, amp) <+ run * (g_ea_vdd * (V(VDD, VSS) - vdd0) + c_ea_vdd * ddt(V(VDD, VSS)));

@@ -22,19 +22,30 @@ def run(command, folder):
     return result.stdout + result.stderr
 
 
+def corner_deck(deck, vdd, vddl, temperature):
+    """The record deck with the corner's supplies and temperature in place of its defaults."""
+    for default, corner in ((".param vdd=3.3 vddl=1.8", f".param vdd={vdd} vddl={vddl}"),
+                            (".temp 27", f".temp {temperature}")):
+        if deck.count(default) != 1:
+            raise fit.SimulationError(f"the record deck has no single line '{default}'")
+        deck = deck.replace(default, corner)
+    return deck
+
+
 def main():
-    folder, _, _, _ = fit.fit_here()
+    folder, _, _, _, _ = fit.fit_here()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.8"))
 
     run([sys.executable, str(ROOT / "scripts" / "make_bursts.py"), "--seed", str(SEED), "-o", "bursts.inc"], folder)
     run(["iverilog", "-g2012", "-o", "ldo_seq_cosim.vvp", str(ROOT / "model" / "ldo_seq_cosim.sv"),
          str(ROOT / "rtl" / "ldo_seq.sv")], folder)
-    deck = (ROOT / "model" / "record.sp").read_text()
-    deck = deck.replace(".param vdd=3.3 vddl=1.8", f".param vdd={vdd} vddl={vddl}", 1)
+    temperature = fit.corner_temperature()
+    deck = corner_deck((ROOT / "model" / "record.sp").read_text(), vdd, vddl, temperature)
     (folder / "record.sp").write_text(deck)
     log = run(["ngspice", "-b", "record.sp"], folder)
     (folder / "record.log").write_text(log)
+    fit.check_temperature(log, temperature, "record")
 
     readies = []
     printed = 0

@@ -67,8 +67,11 @@ let out_high = vecmax(v(out)*window - 10*(1 - window))
 let out_low = vecmin(v(out)*window + 10*(1 - window))
 let ripple_mv = (out_high - out_low)*1e3
 
-* lowest OUT over the same window, where the LNA is in use
-let vout_min = out_low
+* lowest OUT while READY is high and PD low
+* READY is cleared by PD a few nanoseconds after the clamps pull OUT down,
+* so the LNA's supply counts only while the regulator is commanded on.
+let ready_high = (v(ready) gt threshold)*(v(pd) lt threshold)
+let vout_min = vecmin(v(out)*ready_high + 10*(1 - ready_high))
 echo "ripple_mv = $&ripple_mv"
 echo "vout_min = $&vout_min"
 
