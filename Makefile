@@ -6,16 +6,31 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/ldo_seq.spice
-DRAWN := ldo_ea ldo_buf ldo_bias
+DRAWN := ldo_ea ldo_buf ldo_bias ldo_pass ldo_cout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq flow layout model core-plot plots test check wake crossings clean
+.PHONY: all deps netlists seq flow layout model core-plot plots test check wake crossings plates junctions clean
 
-all: netlists seq layout model wake
+all: deps netlists seq layout model wake
+
+# Python packages that the plots and tests import come from PyPI; the EDA
+# tools and the kit must already be on the machine.
+TOOLS := ngspice xschem magic netgen openvaf yosys iverilog vvp klayout signoff patch
+PACKAGES := matplotlib pytest
+
+deps: build/deps.stamp
+
+build/deps.stamp: Makefile
+	@mkdir -p $(@D)
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@for package in $(PACKAGES); do $(PYTHON) -c "import $$package" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check $$package || exit 1; done
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -58,11 +73,11 @@ flow:
 $(SEQ): build/seq/ldo_seq.v scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py build/seq/ldo_seq.v -o $@
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # whole regulator at typical, with the plot of OUT, GATE and READY
-wake: netlists seq
+wake: deps netlists seq
 	signoff sim signoff/ldo.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff build/plots/wake.png
 
@@ -71,7 +86,7 @@ core-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/core_layout.png
 
 # datasheet curves and the record from the last `signoff run signoff/ldo.toml`
-plots:
+plots: deps
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/ldo/spec -o doc
 	$(PYTHON) scripts/plot_record.py build/signoff/ldo/spec/record/tt/record.csv doc/record.png
 
@@ -79,7 +94,15 @@ plots:
 crossings: netlists seq layout
 	bash scripts/crossings.sh
 
-check: netlists seq layout model test
+# MIM plate overlap taken out (loop at ff_hot, psrr at ss_cold) and the pass
+# device's full well junctions added (psrr), outside CI
+plates: netlists seq layout
+	bash scripts/extraction_checks.sh plates | tee build/plates.log
+
+junctions: netlists seq layout
+	bash scripts/extraction_checks.sh junctions | tee build/junctions.log
+
+check: deps netlists seq layout model test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

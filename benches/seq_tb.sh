@@ -10,11 +10,14 @@ cell_models=$pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 work=build/seq/sim
 mkdir -p "$work"
 
-# run_bench NAME LABEL SOURCES... prints the bench output, then LABEL = N
+# run_bench NAME SOURCES... prints the bench output and sets count to its
+# failures line
+count=
 run_bench() {
-    local name=$1 label=$2
-    shift 2
+    local name=$1
+    shift
     local image=$work/$name.vvp log=$work/$name.log
+    count=
 
     if ! iverilog -g2012 -o "$image" "$@"; then
         echo "seq_tb: $name compile failed" >&2
@@ -34,12 +37,9 @@ run_bench() {
         return 1
     fi
 
-    if [ "$label" = failures ]; then
-        cat "$log"
-    else
-        grep -v -E '^failures = [0-9]+$' "$log"
-        echo "$label = ${line#failures = }"
-    fi
+    grep -v -E '^failures = [0-9]+$' "$log"
+    count=${line#failures = }
+    echo "${name}_failures = $count"
 }
 
 # exit 1 on a tool or bench error
@@ -53,14 +53,24 @@ if ! make -s build/seq/ldo_seq.v >"$work/synth.log" 2>&1; then
     exit 1
 fi
 
-run_bench rtl failures rtl/ldo_seq.sv rtl/ldo_seq_tb.sv || status=1
+# The locked row reads the sum, so a fault in either the RTL or the netlist
+# that runs in the whole-circuit benches fails it.
+rtl_count=
+gate_count=
+run_bench rtl rtl/ldo_seq.sv rtl/ldo_seq_tb.sv && rtl_count=$count || status=1
 
 if [ -f build/seq/ldo_seq.v ]; then
-    run_bench gate gate_failures -DFUNCTIONAL -DUNIT_DELAY=#1 \
+    run_bench gate -DFUNCTIONAL -DUNIT_DELAY=#1 \
         "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v" \
-        build/seq/ldo_seq.v rtl/ldo_seq_tb.sv || status=1
+        build/seq/ldo_seq.v rtl/ldo_seq_tb.sv && gate_count=$count || status=1
 else
     echo "seq_tb: build/seq/ldo_seq.v missing, run the synthesis first" >&2
+    status=1
+fi
+
+if [ -n "$rtl_count" ] && [ -n "$gate_count" ]; then
+    echo "failures = $((rtl_count + gate_count))"
+else
     status=1
 fi
 

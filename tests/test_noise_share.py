@@ -35,3 +35,31 @@ def test_garbled_value_fails():
 def test_nan_value_fails():
     with pytest.raises(ValueError):
         noise_share.divider_share("onoise_total_r.xdut.xcore.xdiv.xr1.rbody = -nan\n")
+
+
+def test_named_silent_device_is_reported():
+    text = "onoise_total.m.xdut.xcore.xls.xm12.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
+    named = noise_share.left_out(text)
+    assert list(named) == ["m.xdut.xcore.xls.xm12"]
+    assert "level shifter" in named["m.xdut.xcore.xls.xm12"]
+
+
+def test_unnamed_nan_contributor_fails():
+    text = ("onoise_total.m.xdut.xcore.xls.xm12.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
+            "onoise_total.m.xdut.xcore.xea.xm2.msky130_fd_pr__pfet_g5v0d10v5.id = nan\n")
+    with pytest.raises(ValueError, match="xea.xm2"):
+        noise_share.left_out(text)
+
+
+def test_negative_contributor_fails():
+    with pytest.raises(ValueError, match="xbuf.xmf"):
+        noise_share.left_out("onoise_total.m.xdut.xcore.xbuf.xmf.msky130_fd_pr__pfet_g5v0d10v5 = -2.0e-07\n")
+
+
+def test_garbled_contributor_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        noise_share.left_out("onoise_total.m.xdut.xcore.xea.xm1.msky130_fd_pr__pfet_g5v0d10v5 = 2.0e-0x7\n")
+
+
+def test_clean_summary_leaves_nothing_out():
+    assert noise_share.left_out((CASES / "noise_summary.log").read_text()) == {}

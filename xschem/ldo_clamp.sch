@@ -25,11 +25,12 @@ C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=R1 W=4 L=8 model=res_high_po s
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l9 lab=OUT}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l10 lab=DIS}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l11 lab=VSS}
-T {about 900 ohm, 1.5 mA from 1.5 V; 4 um wide for the current} 1060 -60 0 0 0.2 0.2 {}
+T {about 740 ohm by the kit's equations at tt, which with the switch
+makes 1.47 mA from 1.5 V; 4 um wide for the current} 1060 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=M3 L=0.5 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l12 lab=DIS}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l13 lab=PD_HV}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l15 lab=VSS}
-T {discharge switch, about 60 ohm on} 1460 -60 0 0 0.2 0.2 {}
+T {discharge switch, about 280 ohm on at tt} 1460 -60 0 0 0.2 0.2 {}
 T {Power-down clamps of GATE and EA_OUT and output discharge} 0 -480 0 0 0.3 0.3 {}

@@ -1,0 +1,35 @@
+* bedrock-rail linereg: OUT across the supply range at 8 mA
+.include ../spice/ldo_top.spice
+.param vdd=3.3 vddl=1.8
+
+VSUP vsup 0 {vdd}
+RSUP vsup VDD 1
+VLOGIC VDDL 0 {vddl}
+VREFSRC vref_src 0 1.2
+RREF vref_src VREF 10k
+
+* logic inputs held, clock stopped
+VPD pd_src 0 0
+RPD pd_src PD 100
+VCLK clk_src 0 0
+RCLK clk_src CLK 50
+VRST rst_src 0 {vddl}
+RRST rst_src RESET_N 100
+
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+
+* The bias reference also has a DC solution with no current, so the
+* operating-point search starts from a running reference.
+.nodeset v(xdut.xcore.xbias.nb)=1.0 v(xdut.xcore.vbp)=2.1
+
+
+CLNA OUT 0 20p
+ILNA OUT 0 8m
+
+.control
+dc vsup 3.135 3.465 0.015
+let points = length(v(out))
+let line_reg_mv_per_v = (v(out)[points - 1] - v(out)[0])/(v(vsup)[points - 1] - v(vsup)[0])*1000
+print line_reg_mv_per_v
+.endc
+.end
