@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 config=crossings/ldo_crossings.toml
 corners="ff_lowv_hot ss_highv_cold ss_rc_low ff_rc_high"
 # iq is left out: its row holds at tt only
-benches="${CROSSING_BENCHES:-dc psrr step loop pd start restart noise wake_pulse pgthresh}"
+benches="${CROSSING_BENCHES:-dc psrr step loop pd start restart noise wake_pulse pgthresh dropout}"
 out=build/crossings
 drawn=$(python3 -c 'import tomllib; c = tomllib.load(open("signoff/ldo.toml", "rb")); print(", ".join(e["name"] for e in c.get("cell", []) if e.get("layout")) or "none")')
 rm -rf "$out"

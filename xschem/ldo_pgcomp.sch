@@ -184,14 +184,14 @@ C {devices/lab_pin.sym} 1780 800 0 0 {name=l114 lab=QB}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l116 lab=VSS}
 T {output inverter} 1860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C1 W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 770 0 0 {name=l117 lab=PGTAP_IN}
 C {devices/lab_pin.sym} 2200 830 0 0 {name=l118 lab=VSS}
-T {about 0.5 pF, equal to C2 behind an equal resistor, so the kickback stays common mode} 2260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C2 W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 1 pF, equal to C2 behind an equal resistor, so the kickback stays common mode} 2260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C2 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 970 0 0 {name=l119 lab=VREF_IN}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l120 lab=VSS}
-T {about 0.5 pF, absorbs the input pair's kickback charge behind R2} 260 940 0 0 0.2 0.2 {}
+T {about 1 pF, absorbs the input pair's kickback charge behind R2} 260 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=R1 W=1 L=156 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 970 0 0 {name=l121 lab=PGTAP}
 C {devices/lab_pin.sym} 600 1030 0 0 {name=l122 lab=PGTAP_IN}
@@ -202,5 +202,5 @@ C {devices/lab_pin.sym} 1000 970 0 0 {name=l124 lab=VREF}
 C {devices/lab_pin.sym} 1000 1030 0 0 {name=l125 lab=VREF_IN}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l126 lab=VSS}
 T {50 kohm: with C2 it keeps the kickback off the VREF pin,
-which the error amplifier shares (about 1 mV left at the pin)} 1060 940 0 0 0.2 0.2 {}
+which the error amplifier shares (under 1 mV left at the pin)} 1060 940 0 0 0.2 0.2 {}
 T {StrongARM latch and NAND SR latch on VDDL, evaluates while CLK is high} 0 -480 0 0 0.3 0.3 {}
