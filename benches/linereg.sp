@@ -30,6 +30,7 @@ ILNA OUT 0 8m
 dc vsup 3.135 3.465 0.015
 let points = length(v(out))
 let line_reg_mv_per_v = (v(out)[points - 1] - v(out)[0])/(v(vsup)[points - 1] - v(vsup)[0])*1000
-print line_reg_mv_per_v
+let line_change_mv = abs(v(out)[points - 1] - v(out)[0])*1000
+print line_reg_mv_per_v line_change_mv
 .endc
 .end

@@ -31,6 +31,7 @@ dc ilna 0 8m 0.5m
 let points = length(v(out))
 let load_reg_mv = (v(out)[0] - v(out)[points - 1])*1000
 let load_reg_ohm = load_reg_mv/8
-print load_reg_mv load_reg_ohm
+let load_change_mv = abs(load_reg_mv)
+print load_reg_mv load_reg_ohm load_change_mv
 .endc
 .end
