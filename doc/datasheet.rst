@@ -11,13 +11,14 @@ between bursts with PD, and a small sequencer raises READY once power-good
 has held for 16 cycles of the 32 MHz clock.
 
 .. image:: core_layout.png
-   :alt: The drawn core: ldo_ea, ldo_buf and ldo_bias
+   :alt: The drawn cells: ldo_ea, ldo_buf, ldo_bias, ldo_pass and ldo_cout
 
-The error amplifier, the follower and the bias reference (ldo_ea, ldo_buf,
-ldo_bias) are drawn, extracted and simulated inside the schematic top level.
-The pass device, the output capacitor, the divider, the clamps, the level
-shifter, the power-good comparator and the sequencer are simulated from their
-schematics (the sequencer as its gate netlist on the kit's transistors).
+The error amplifier, the follower, the bias reference, the pass device and
+the output capacitor (ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout) are
+drawn, extracted and simulated inside the schematic top level. The divider,
+the soft start, the clamps, the level shifter, the power-good comparator and
+the sequencer are simulated from their schematics (the sequencer as its gate
+netlist on the kit's transistors).
 
 Ports
 -----
@@ -44,7 +45,7 @@ Ports
    * - VREF
      - input
      - analog
-     - 1.2 V reference, driven through 10 kohm
+     - 1.2 V reference, driven through 10 kohm; loaded by gates only
    * - OUT
      - output
      - 1.5 V
@@ -87,7 +88,7 @@ Electrical characteristics
 
 Every figure is from ``signoff run signoff/ldo.toml`` on 2026-12-25 (the
 sign-off run of the release's CI), read from its ``spec/values.csv`` and
-bench logs. "Extracted" marks a run with the three drawn blocks extracted,
+bench logs. "Extracted" marks a run with the five drawn cells extracted,
 "model" a run of the fitted Verilog-A model. The output voltage is over 10
 fixed-seed mismatch samples at each corner.
 
@@ -103,55 +104,67 @@ fixed-seed mismatch samples at each corner.
      - Source
    * - Output voltage, 0 to 8 mA
      - 1.455 to 1.545 V
-     - 1.4973 to 1.5011 V
-     - 1.4974 to 1.5009 V
-     - 1.4971 to 1.5014 V
+     - 1.4971 to 1.5009 V
+     - 1.4971 to 1.5008 V
+     - 1.4971 to 1.5011 V
      - extracted, ``dc``
    * - PSRR at 1 MHz, 8 mA
      - at least 20 dB
-     - 33.9 dB
-     - 32.7 dB
-     - 35.2 dB
+     - 30.9 dB
+     - 29.8 dB
+     - 32.0 dB
      - extracted, ``psrr``
    * - PSRR at 10 kHz, 8 mA (stretch)
      - at least 50 dB
-     - 73.8 dB
-     - 72.4 dB
-     - 72.6 dB
+     - 71.9 dB
+     - 71.1 dB
+     - 70.8 dB
      - extracted, ``psrr``
    * - Undershoot, 0.5 to 8 mA in 100 ns
      - at most 120 mV
-     - 86.5 mV
+     - 86.9 mV
      - 76.6 mV
-     - 90.8 mV
+     - 91.9 mV
      - extracted, ``step``
    * - Overshoot on release, 8 to 0.5 mA in 100 ns
      - none
-     - 123.7 mV
-     - 111.9 mV
-     - 125.4 mV
+     - 125.0 mV
+     - 112.8 mV
+     - 127.3 mV
      - extracted, ``step``
    * - READY after PD release, 8 mA
      - at most 10 us
-     - 4.20 us
-     - 4.98 us
-     - 3.45 us
+     - 3.79 us
+     - 5.29 us
+     - 2.70 us
      - extracted, whole circuit, ``wake``
    * - OUT within 2 % after PD release, 8 mA
      - at most 10 us
-     - 5.00 us
-     - 5.95 us
-     - 4.04 us
+     - 3.34 us
+     - 4.88 us
+     - 2.23 us
      - extracted, whole circuit, ``wake``
    * - Peak of OUT in a no-load wake
      - at most 1.60 V
-     - 1.4956 V
-     - 1.4879 V
-     - 1.4992 V
+     - 1.5000 V
+     - 1.4999 V
+     - 1.5006 V
      - extracted, whole circuit, ``wake_noload``
+   * - OUT when READY rises, 8 mA / no load
+     - at least 1.47 V (project)
+     - 1.4990 / 1.4999 V
+     - 1.4977 / 1.4983 V
+     - 1.4993 / 1.5005 V
+     - extracted, whole circuit, ``wake``, ``wake_noload``
+   * - VREF pin's largest move during a wake, 8 mA / no load
+     - at most 5 mV (project)
+     - 2.57 / 3.03 mV
+     - 2.08 / 2.42 mV
+     - 2.99 / 4.03 mV
+     - extracted, whole circuit, ``wake``, ``wake_noload``
    * - Quiescent current, no load
      - at most 120 uA (tt)
-     - 109.3 uA
+     - 109.1 uA
      -
      -
      - extracted, ``iq``
@@ -159,37 +172,37 @@ fixed-seed mismatch samples at each corner.
      - at most 1 uA (ff_hot)
      -
      -
-     - 0.094 uA
+     - 0.095 uA
      - extracted, ``pd``
    * - Phase margin at 0 / 0.5 / 8 mA
      - at least 45 deg
-     - 57.3 / 73.7 / 76.1 deg
-     - 64.6 / 77.2 / 78.8 deg
-     - 51.0 / 70.1 / 73.5 deg
+     - 57.8 / 73.6 / 75.8 deg
+     - 65.1 / 77.3 / 78.7 deg
+     - 51.4 / 69.7 / 72.9 deg
      - extracted, ``loop``
    * - Gain margin at 0 / 0.5 / 8 mA
      - at least 10 dB
-     - 16.9 / 24.4 / 29.1 dB
-     - 17.4 / 25.5 / 31.1 dB
-     - 16.6 / 23.2 / 27.8 dB
+     - 18.2 / 25.6 / 29.6 dB
+     - 18.7 / 26.7 / 31.4 dB
+     - 17.0 / 24.4 / 28.2 dB
      - extracted, ``loop``
    * - Crossover at 0 / 0.5 / 8 mA
      -
-     - 2.51 / 2.71 / 2.71 MHz
-     - 2.04 / 2.13 / 2.13 MHz
-     - 3.12 / 3.47 / 3.48 MHz
+     - 2.46 / 2.65 / 2.65 MHz
+     - 2.00 / 2.09 / 2.09 MHz
+     - 3.04 / 3.36 / 3.37 MHz
      - extracted, ``loop``
    * - Output noise, 100 Hz to 1 MHz, 8 mA (stretch)
      - at most 60 uVrms
-     - 36.5 uVrms
-     - 34.5 uVrms
-     - 37.4 uVrms
+     - 32.9 uVrms
+     - 31.8 uVrms
+     - 32.9 uVrms
      - extracted, ``noise`` (.noise, reference excluded)
    * - OUT after VDDL ramps up in 10 us with PD low, 8 mA
      - 1.455 to 1.545 V
+     - 1.4990 V
+     - 1.4992 V
      - 1.4989 V
-     - 1.4991 V
-     - 1.4988 V
      - extracted, whole circuit, ``vddl_ramp``
    * - Bias reference after a supply ramp
      - at least 0.5 uA
@@ -199,16 +212,68 @@ fixed-seed mismatch samples at each corner.
      - extracted, ``start``
    * - OUT at which PGOOD rises, 10 mismatch samples
      - 1.40 to 1.455 V
-     - 1.4159 to 1.4415 V
+     - 1.4156 to 1.4409 V
      -
      -
-     - schematic, ``pgthresh``
+     - extracted, ``pgthresh``
    * - Model PSRR at 1 MHz against the transistors
      - within 3 dB
-     - 0.93 dB
-     - 1.25 dB
-     - 0.83 dB
+     - 1.39 dB
+     - 0.70 dB
+     - 1.98 dB
      - model and extracted, ``model``
+
+Regulation
+----------
+
+The regulation figures are DC sweeps of the whole regulator at each corner.
+Dropout is taken at the VDD pin, 8 mV under the bench's source across its
+1 ohm, as the lowest supply that holds OUT within 1 % of its value at the
+corner's supply. It is set by the pull-up's headroom over GATE, which sits a
+Vgs above OUT, so it is largest at ss_cold, where Vgs at 8 mA is 1.02 V.
+The pass device's metal drops about 1.5 mV on each side at 8 mA, which the
+capacitance-only extraction leaves out. The source side lies inside the
+loop, because the divider senses OUT past the pass device's pin, and the
+drain side adds to the dropout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 14 14 12
+
+   * - Figure
+     - Limit (project)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Lowest VDD pin voltage holding OUT within 1 %, 8 mA
+     - at most 3.0 V
+     - 2.416 V
+     - 2.524 V
+     - 2.315 V
+     - extracted, ``dropout``
+   * - Dropout (that VDD less OUT)
+     -
+     - 0.93 V
+     - 1.04 V
+     - 0.83 V
+     - extracted, ``dropout``
+   * - Line regulation, 3.135 to 3.465 V, 8 mA
+     - at most 4.5 mV over the range
+     - 0.057 mV (0.17 mV/V)
+     - 0.050 mV (0.15 mV/V)
+     - 0.082 mV (0.25 mV/V)
+     - extracted, ``linereg``
+   * - Load regulation, 0 to 8 mA
+     - at most 4.5 mV
+     - 0.90 mV (0.11 ohm)
+     - 0.66 mV (0.08 ohm)
+     - 1.23 mV (0.15 ohm)
+     - extracted, ``loadreg``
+
+The project's 3.0 V dropout limit keeps OUT within 1 % through a sag of the
+shared rail well under its 3.135 V floor, and the line and load limits hold
+each effect to a tenth of the output window's half-width.
 
 Output noise is a .noise estimate. The comparator is clocked and ngspice has
 no periodic noise analysis, so its share is not in the figure, which covers
@@ -231,30 +296,34 @@ pin of each block (superposition, one pin's source at a time) at tt:
 
    * - Path
      - OUT per volt on that pin, tt
-   * - error amplifier (tail)
-     - -16.3 dB
+   * - error amplifier (tail, and the pair's well)
+     - -15.2 dB
    * - follower (pull-up and VBP bypass)
-     - -19.0 dB
+     - -17.9 dB
    * - bias reference
-     - -21.2 dB
+     - -20.7 dB
    * - the three together
-     - -38.9 dB
+     - -34.3 dB
    * - pass drain (drain conductance)
-     - -41.4 dB
+     - -41.3 dB
    * - pass gate-drain capacitance
-     - -51.4 dB
+     - -49.9 dB
    * - pass wells
-     - -91.3 dB
+     - -66.3 dB
+   * - soft start
+     - -60.3 dB
    * - level shifter
-     - -85.4 dB
+     - -87.3 dB
    * - all paths
-     - -33.9 dB
+     - -30.9 dB
 
 The three core paths nearly cancel, because VBP follows VDD through its
-4 pF bypass and the tail and pull-up see only what VBP misses. The model
-carries them as two fitted supply currents, into EA_OUT and into GATE, each
-measured with the bias reference running, beside the pass device's drain
-conductance, Cgd and drain-side capacitance.
+4 pF bypass and the tail and pull-up see only what VBP misses. The pair's
+well now sits on VDD, so that the VREF device draws no gate charge at wake,
+and that adds a body-effect path to the error amplifier's share. The model
+carries the core paths as two fitted supply currents, into EA_OUT and into
+GATE, each measured with the bias reference running, beside the pass
+device's drain conductance, Cgd and drain-side capacitance.
 
 Stability and load steps
 ------------------------
@@ -274,24 +343,39 @@ Noise
 Wake
 ----
 
-On PD release the bias reference starts within about 1 us, and the soft
-start ramps the error amplifier's reference input through 1 us, so OUT rises
-without running past 1.5 V. READY follows 16 clocks after PGOOD.
+On PD release the bias reference starts within about 1 us. The soft start
+then charges 3.2 pF from one bias unit, so its ramp rises linearly at about
+0.64 V/us at tt (0.39 V/us at ss_cold, 1.0 V/us at ff_hot) and enters the
+error amplifier through a second input beside the VREF device: the lower of
+the two leads, and the VREF pin drives gates only. OUT follows the ramp
+without running past 1.5 V and settles as the ramp passes VREF. PGOOD
+cannot rise before the ramp is within about 6 % of VREF, and READY follows
+16 clocks after PGOOD, so OUT is within 2 % when READY rises. Any PD pulse,
+however short, empties OUT and restarts the ramp, and READY waits for the
+whole wake again.
 
 .. image:: wake_tt.png
    :alt: Wake from power-down at 8 mA at tt
+
+At each PD entry the output discharge pulls FB and the pair's TAIL down
+within about 50 ns, and the VREF pin dips by up to 84 to 119 mV for some
+10 ns (``wake_pulse``, no row). A load step moves it by 6 to 8 mV through
+the same pair. Both come from the VREF device's gate charge behind the
+bench's 10 kohm source.
 
 Model
 -----
 
 ``model/ldo_model.va`` is a continuous-time Verilog-A model compiled with
-OpenVAF. The ``model`` bench fits it at each corner from block runs on the
-same netlists (the drawn blocks extracted): the pass device's current against
-Vgs and Vds with its capacitances, the error amplifier's gm, output
-conductance and two poles with the follower as load, the follower and
-pull-up, the supply currents into EA_OUT and GATE, the divider with its
-feed-forward capacitor, the output capacitor, the soft start and the clamps.
-No parameter comes from a PSRR run of the whole regulator.
+OpenVAF. The ``model`` bench fits it at each corner, at the corner's
+temperature, from block runs on the same netlists (the drawn cells
+extracted): the pass device's current against Vgs and Vds with its
+capacitances, the error amplifier's gm, output conductance and two poles
+with the follower as load, the follower at the pull-up's own current, the
+supply currents into EA_OUT and GATE, the divider with its feed-forward
+capacitor, the output capacitor, the soft start's current and capacitance
+and the clamps. Its VREF input carries only the gates' capacitance. No
+parameter comes from a PSRR or loop run of the whole regulator.
 
 .. list-table::
    :header-rows: 1
@@ -304,55 +388,59 @@ No parameter comes from a PSRR run of the whole regulator.
      - Model ff_hot
      - Transistors ff_hot
    * - PSRR at 1 MHz
-     - 33.0 dB
-     - 33.9 dB
-     - 31.5 dB
-     - 32.7 dB
-     - 34.4 dB
-     - 35.2 dB
+     - 32.3 dB
+     - 30.9 dB
+     - 30.5 dB
+     - 29.8 dB
+     - 34.0 dB
+     - 32.0 dB
    * - PSRR at 10 kHz
-     - 68.1 dB
-     - 73.8 dB
-     - 63.6 dB
-     - 72.4 dB
-     - 70.9 dB
-     - 72.6 dB
+     - 52.8 dB
+     - 71.9 dB
+     - 48.8 dB
+     - 71.1 dB
+     - 60.8 dB
+     - 70.8 dB
    * - PSRR at 10 MHz
-     - 19.0 dB
-     - 19.3 dB
-     - 18.7 dB
-     - 18.0 dB
-     - 19.2 dB
-     - 20.5 dB
+     - 14.9 dB
+     - 15.6 dB
+     - 13.9 dB
+     - 15.1 dB
+     - 15.7 dB
+     - 15.9 dB
    * - OUT at 8 mA
-     - 1.4955 V
+     - 1.4934 V
+     - 1.4990 V
+     - 1.4949 V
+     - 1.4992 V
+     - 1.4911 V
      - 1.4989 V
-     - 1.4962 V
-     - 1.4991 V
-     - 1.4945 V
-     - 1.4988 V
    * - Undershoot
-     - 115.8 mV
-     - 86.5 mV
-     - 122.1 mV
+     - 115.9 mV
+     - 86.9 mV
+     - 102.1 mV
      - 76.6 mV
-     - 108.2 mV
-     - 90.8 mV
-   * - Phase margin, no load
-     - 63.3 deg
-     - 57.3 deg
-     - 68.3 deg
-     - 64.6 deg
-     - 57.9 deg
-     - 51.0 deg
+     - 122.6 mV
+     - 91.9 mV
+   * - Phase margin, no load (the worst load)
+     - 57.0 deg
+     - 57.8 deg
+     - 64.8 deg
+     - 65.1 deg
+     - 50.1 deg
+     - 51.4 deg
 
-The model holds for small signals near 1 MHz and for the output voltage. It
-overstates the undershoot by 17 to 46 mV and reads 2 to 9 dB low at 10 kHz,
-so it is not a source for either figure. Its supply currents are fitted at
-1 MHz and taken as a conductance and a capacitance, which is one place the
-10 kHz figure can part from the transistors; we have not traced the step's
-difference. The bias reference's start-up is not modelled, so the model wakes
-about 1 us sooner than the transistors.
+The model's phase margin is within 1.3 degrees of the transistors' (project
+row, 3 degrees), and with the output MIM array at ten times its count (the
+planted model fault) it falls to 39.3, 46.5 and 34.0 degrees against the
+transistors' 39.6, 47.1 and 34.1. The model holds for small signals near
+1 MHz, for the loop and for the output voltage. It overstates the undershoot
+by 25 to 31 mV and reads 10 to 22 dB low at 10 kHz, so it is not a source
+for either figure. Its supply currents are fitted at 1 MHz and taken as a
+conductance and a capacitance, which is one place the 10 kHz figure can part
+from the transistors; we have not traced the step's difference. The bias
+reference's start-up is not modelled, so the model wakes about 1.4 us
+sooner than the transistors.
 
 200 us record
 -------------
@@ -360,15 +448,75 @@ about 1 us sooner than the transistors.
 .. image:: record.png
    :alt: 200 us of bursty logic current on VDD with PD pulses, model at tt
 
-The ``record`` bench runs the model fitted at tt for 200 us. A seeded script
-(``scripts/make_bursts.py``, seed 1) draws 32 MHz logic current from VDD
-through the same 1 ohm, one triangular pulse of 5 to 40 mA a cycle, in
-bursts of 10 to 25 us. The radio's power controller asserts PD for 3 to 6 us
-between bursts and releases it 8 us ahead of the next, and the sequencer's
-RTL runs in the same ngspice run through d_cosim with Icarus, so READY comes
-from the real logic. OUT's ripple during bursts is 28.5 mV peak to peak, its
-lowest value during bursts 1.4764 V, and READY rises 4.49 to 4.51 us after
-each of the six PD releases.
+The ``record`` bench runs the model fitted at tt for 200 us at 27 C. A
+seeded script (``scripts/make_bursts.py``, seed 1) draws 32 MHz logic
+current from VDD through the same 1 ohm, one triangular pulse of 5 to 40 mA
+a cycle, in bursts of 10 to 25 us. The radio's power controller asserts PD
+for 3 to 6 us between bursts and releases it 8 us ahead of the next, and the
+sequencer's RTL runs in the same ngspice run through d_cosim with Icarus, so
+READY comes from the real logic. OUT's ripple during bursts is 29.6 mV peak
+to peak, its lowest value while READY is high and PD low 1.4735 V, and READY
+rises 2.34 to 2.37 us after each of the six PD releases.
+
+Drawn cells
+-----------
+
+Each drawn cell is judged alone in ``signoff run signoff/ldo_analog.toml``
+(2026-12-25): zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match, and one row on its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Area
+   * - ldo_ea
+     - gain at 100 Hz / unity-gain frequency
+     - at least 40 dB / 2.5 MHz
+     - 52.4 dB / 3.30 MHz
+     - 53.3 dB / 2.62 MHz
+     - 51.0 dB / 4.19 MHz
+     - 4281 um2
+   * - ldo_buf
+     - GATE slew, rising
+     - at least 2.2 V/us
+     - 34.3 V/us
+     - 22.9 V/us
+     - 49.2 V/us
+     - 3863 um2
+   * - ldo_bias
+     - current of one bias unit
+     - 1.0 to 3.5 uA
+     - 1.99 uA
+     - 1.33 uA
+     - 2.98 uA
+     - 2163 um2
+   * - ldo_pass
+     - Vgs at 8 mA less the kit device's
+     - -10 to 10 mV
+     - 0.00 mV
+     - 0.60 mV
+     - -0.59 mV
+     - 3278 um2
+   * - ldo_cout
+     - capacitance at 1 MHz
+     - 4.3 to 6.1 pF
+     - 5.30 pF
+     - 5.92 pF
+     - 4.71 pF
+     - 3523 um2
+
+ldo_cout's figure and the compensation and bypass MIMs' extraction include
+the metal4-over-metal3 overlap inside each MIM, which Magic counts on top of
+the MIM device (203.6 fF in ldo_cout, 110.3 fF in ldo_ea, 157.0 fF in
+ldo_buf). Without it the no-load phase margin at ff_hot is 50.3 degrees
+instead of 51.4 and PSRR at 1 MHz at ss_cold 29.9 dB on both
+(``make plates``, 2026-12-25).
 
 Sequencer
 ---------

@@ -47,9 +47,15 @@ Kit junction diodes stop the operating point
    showed 16 uA of false current, 2944 um2 never reached an operating point,
    and the block bench showed 218 uA of quiescent current at tt where 107 uA
    flow. Both junctions stay reverse biased in every mode, so ldo_pass now
-   carries their zero-bias capacitance from the kit's junction parameters
-   (1.21 pF from OUT to VDD, 0.48 pF from VDD to VSS). The kit diodes come
-   back once their models converge.
+   carried their zero-bias capacitance from the kit's junction parameters
+   (1.21 pF from OUT to VDD, 0.48 pF from VDD to VSS) until it was drawn.
+   The drawn ldo_pass has no ideal capacitor, which LVS would refuse, and
+   Magic extracts its wells at 120 aF/um2 (about 218 fF from OUT to VDD and
+   346 fF from VDD to VSS). ``make junctions`` adds the kit's full
+   zero-bias junctions on top (970 fF and 369 fF at tt, scaled by the
+   corner's junction parameter) and reruns ``psrr``: 30.89, 29.84 and
+   32.00 dB at 1 MHz at tt, ss_cold and ff_hot, as without them to within
+   0.003 dB. The kit diodes come back once their models converge.
 
 Supply ripple through the bias line
    VBP had only its wire load to VSS, so at 1 MHz it did not follow VDD and
@@ -77,6 +83,69 @@ Wake overshoot with no load
    starts at PD release but the bias reference needs about 1 us to start, so
    OUT first jumps to about 70 % of its final value and then follows the
    ramp (``wake`` bench at tt, doc/wake_tt.png).
+
+READY before regulation
+   With the RC soft start, READY rose 16 clocks after PGOOD while the ramp
+   was still climbing exponentially: OUT was 1.4414, 1.4378 and 1.4452 V
+   at READY (tt, ss_cold, ff_hot), under the 1.455 V floor. We chose a ramp
+   with a defined end over a settled-output detector, because a linear
+   ramp needs no new comparator and its end follows from one current and
+   one capacitor. ldo_softstart now charges 3.2 pF from one bias unit
+   (2.06 uA at tt), so the ramp rises at 0.64 V/us at tt, 0.39 V/us at
+   ss_cold and 1.0 V/us at ff_hot and passes VREF 1.9, 3.4 and 1.5 us after
+   the bias starts. PGOOD cannot rise before the ramp is within about 6 %
+   of VREF (the comparator's lowest threshold over mismatch is 1.4153 V),
+   which is at most 0.19 us from the ramp's end at ss_cold, and READY waits
+   16 clocks (0.5 us) more. OUT at READY is now 1.4990, 1.4977 and
+   1.4993 V at 8 mA and 1.4999, 1.4983 and 1.5005 V with no load
+   (``wake``, ``wake_noload``). Ten mismatch samples of the 8 mA wake at
+   ss_cold, run once outside CI, gave 1.4951 to 1.4997 V at READY and READY
+   after 4.70 to 5.86 us. The ramp goes on rising towards VDD, so once
+   it has passed VREF the soft-start input is off and carries nothing.
+
+Soft start loaded the reference pin
+   The RC soft start took its 20 pF of charge from the VREF pin through
+   50 kohm, and the pin fell to 1.013 V at every wake. The ramp now enters
+   the error amplifier through MR, a W 4 L 1 um PMOS beside the VREF device
+   on the same side of the pair, so the lower of VREF and the ramp leads and
+   the VREF pin drives gates only. The first try kept the pair's well at
+   TAIL, and the pin still jumped by 49 mV at ff_hot and 25 mV at ss_cold
+   when the bias started (clock held still): TAIL rose by about 1 V in
+   0.1 us, and with the well at TAIL the VREF device's gate sat over an
+   accumulated surface, so its whole gate capacitance followed TAIL. The
+   pair's well is now tied to VDD. The VREF device's surface then stays
+   depleted until TAIL passes VREF plus its threshold, and the same runs
+   gave 1.5 and 0.9 mV. The body effect costs 2.1 dB of PSRR at 1 MHz at
+   ss_cold on the schematic (34.0 to 31.9 dB) and raises TAIL to 2.61 V at
+   ss_cold, which leaves the tail 0.52 V of headroom at 3.135 V. The wake
+   benches now read the pin's largest move behind its 10 kohm source at
+   2.1 to 3.0 mV at 8 mA and 2.4 to 4.0 mV with no load, against 187 mV
+   before at tt.
+
+Comparator kickback on the shared reference
+   Measured at the decision instant rather than averaged, the StrongARM
+   kicked the VREF pin by 6.8 mV at tt every clock, with its 0.5 pF local
+   MIM straight on the pin. Both comparator inputs now sit behind matched
+   50 kohm resistors with a 1 pF MIM each on the comparator side, so the
+   kickback stays inside ldo_pgcomp and common to both inputs. The pin
+   moves by 0.8 mV at ff_hot (``pgthresh``), and the nominal threshold
+   stays at 1.4256 V at every corner.
+
+Reference dip at power-down entry
+   When PD is asserted the discharge switch empties OUT within about
+   50 ns, FB falls with it and TAIL follows FB down, so the VREF device
+   leaves inversion quickly and gives its channel charge back to the pin.
+   The pin dips by up to about 100 mV for some 10 ns at each PD entry
+   (``wake_pulse`` prints it as vref_entry_mv). No row covers it and the
+   wake rows start at PD release. A second user of the reference would see
+   it, so it stays open for the work that shares VREF.
+
+Reference moved by load steps
+   A 0.5 to 8 mA step moves FB by about 70 mV and TAIL with it, and the
+   VREF device's gate charge follows TAIL, so the VREF pin moves by 6.0 to
+   8.3 mV during the ``wake`` bench's load cycling (vref_cycling_mv). This
+   is a property of any input pair fed through 10 kohm, and the wake rows
+   stop where the cycling starts.
 
 Noise run aborted
    An explicit operating point ahead of ``.noise`` with an input source that
@@ -157,18 +226,35 @@ Operating point with the reference off
    that collapsed while running restarted only through a power-down cycle,
    which the non-latching start-up below mended.
 
-Drawn core
-----------
+Drawn cells
+-----------
 
 Compensation grew in the drawing
    The first extraction of ldo_ea put about 0.2 pF more on EA_OUT than the
-   schematic carries. Magic counts the metal4 over metal3 overlap across the
-   MIM plates as 129 fF of wiring on top of the MIM device, every pair and
-   mirror unit has its own drain diffusion (twice the schematic's junction
-   area), and EA_OUT couples 15 fF to TAIL. The ``ea_open`` bench at ss_cold
-   fell from 2.68 to 2.49 MHz, under the 2.5 MHz row. The two MIM units went
-   from 27 to 26 um square, which gives 2.65 MHz at ss_cold on the extracted
-   cell and 50.98 degrees of phase margin at ff_hot with no load.
+   schematic carries, and the ``ea_open`` bench at ss_cold fell from 2.68
+   to 2.49 MHz, under the 2.5 MHz row. We took all of it for wiring and
+   junctions and cut the two MIM units from 27 to 26 um square. That was
+   only partly right: 110 fF of it is metal4 over metal3 inside the MIM,
+   which Magic counts as wiring on top of the MIM device (next note). On
+   the real capacitance the 26 um units give 2.75 pF, and we keep them,
+   because they hold the crossover at ss_cold, where the bias current is
+   lowest, while the real no-load phase margin at ff_hot stays at 50.3
+   degrees.
+
+MIM plates counted twice
+   In the kit's Magic technology the MIM layer sits on a plane after metal5,
+   so it does not shield metal4 from metal3, and the overlap of the two
+   inside every MIM (84.03 aF/um2) is extracted as wiring between the plate
+   nets, on top of the MIM device. ``scripts/mim_plates.py`` measures that
+   overlap in the GDS and writes a copy of the extracted netlist without it
+   (110.3 fF from EA_OUT to VSS in ldo_ea, 157.0 fF from VBP to VDD in
+   ldo_buf, 203.6 fF from OUT to VSS in ldo_cout). ``make plates`` reruns
+   the worst cases on the copies: the no-load phase margin at ff_hot is
+   50.3 degrees against 51.4 on Magic's netlists, and PSRR at 1 MHz at
+   ss_cold is 29.9 dB on both. The signed netlists stay Magic's. signoff
+   refuses ldo_cout's copy, which keeps under half of Magic's capacitance,
+   so that cell runs as Magic extracts it there (listed in signoff/pending).
+   Its overlap is 4 % of the array and under 1 % of the 25 pF on OUT.
 
 PSRR lost in the drawing
    With the three blocks extracted the ``psrr`` bench reads 1.7 dB less at
@@ -184,6 +270,56 @@ Bias resistor heads
    contact heads. With the schematic's single 177.9 um device the schematic
    read 2.08 uA at tt against 1.99 uA extracted, so the schematic now has
    the same six segments in series (R1 to R6) and both read 1.99 uA.
+
+Pass device drawn
+   ldo_pass is two rows of 50 fingers of 20 um in one isolated p-well,
+   with a p-tap ring to OUT, a p-tap strip between the rows that keeps
+   every drain within the latch-up rule's 15 um of a body tap, an n-well
+   ring over the deep n-well's edge to VDD and a substrate ring to VSS.
+   Every finger has a poly contact at both ends, and four metal1 straps
+   with side trunks feed them, so the gate's RC is in the tens of
+   picoseconds. Drain and source leave through alternate metal2 stripes
+   4.6 um wide into 6.3 um buses at the cell's two sides. The kit's
+   technology LEF rates metal1 and metal2 at 2.8 mA per um of width (DC
+   average), so 8 mA needs 2.9 um. From the sheet resistances (0.125 ohm
+   per square for both layers, 4.5 ohm per via1 cut) the drop at 8 mA is
+   about 1.5 mV from the VDD pin to the farthest drain finger and 1.5 mV
+   from the farthest source finger to the OUT pin, 1.1 mV each on average
+   (about 0.14 ohm a side). Signoff extracts capacitance only, so the
+   ``pass_vgs`` row sees none of it; an extraction with resistance, run
+   once, moved Vgs at 8 mA by 2.8 mV at tt. The source side's drop lies
+   inside the loop, because the divider senses OUT past the cell's pin, and
+   the drain side's adds to the dropout (2.42 V at the VDD pin at tt,
+   ``dropout``).
+
+Supply coupling in the drawn output stage
+   The extracted ldo_pass carries 101 fF from GATE to VDD, 145 fF from GATE
+   to OUT and about 430 fF of wiring from OUT to VDD between its
+   interleaved stripes, but only 1.8 fF from GATE to VSS. Against the same
+   circuit with ldo_pass and ldo_cout from their schematics, the drawn pair
+   costs 0.03 to 0.08 dB of PSRR at 1 MHz, 0.4 to 0.8 dB at 10 MHz and 0.7
+   to 0.8 degrees of no-load phase margin (``psrr``, ``loop``, both runs at
+   every corner).
+   PSRR at 1 MHz is 30.9 dB at tt against 33.9 dB before this work. Part
+   of that is the pair's well on VDD (previous section), and the rest went
+   with the estimated wire loads that stood for the output stage's inner
+   wiring (150 fF from GATE to VSS and 300 fF on OUT), which had held GATE
+   still where the drawn cell has almost no capacitance to VSS. The row
+   keeps 9.9 dB of margin at ss_cold. A GATE strap shielded from the drain
+   stripes is the first step towards better rejection above 1 MHz.
+
+Output capacitor kept at four units
+   ldo_cout is one column of MIM units per generator call, because with
+   more than one column the generator leaves the top plates apart, and a
+   metal4 bar joins the top plates (OUT) and another the bottom-plate
+   straps (VSS). The unit count is one number in the script and one in the
+   schematic. A sweep on the schematic at ff_hot lost about 0.65 degrees of
+   no-load phase margin per 25 um unit (50.98 degrees at 4 units, 48.28 at
+   8, 45.89 at 12) and gained nothing measurable at 1 or 10 MHz, because
+   the LNA's 20 pF already sits on OUT, so the array stays at four units
+   (5.06 pF at tt on the real capacitance). Magic adds 229 fF between the
+   plates, of which 221 fF is the in-plate overlap (203.6 fF area, 17.7 fF
+   edge), so the array reads 5.30 pF in ``cout_cap`` at tt.
 
 Model
 -----
@@ -210,9 +346,28 @@ Phase margin too kind with one pole
 
 Lowest output in the record
    Taken while READY is high, the lowest OUT in the record was 1.4484 V,
-   because READY rises while the soft start is still ramping (OUT at READY
-   is 1.441 V on the transistors too, ``wake`` bench). The record now takes
-   it during the logic bursts, when the LNA is in use.
+   because READY rose while the soft start was still ramping (1.441 V at
+   READY on the transistors too). For a while the record took it during the
+   logic bursts instead, which hid that. With the linear ramp the record
+   takes it again whenever READY is high and PD is low: 1.4735 V at tt.
+   PD is left out because the clamps empty OUT within a few nanoseconds of
+   PD, before the sequencer has cleared READY, and the model read 1.010 V
+   in that window.
+
+Model off its temperature and operating point
+   The model's decks ran at 27 C at every corner, while the Verilog-A
+   takes its thermal voltage from the simulator, and the follower was
+   fitted with GATE held at its 8 mA value, which forced it to about
+   430 uA instead of the pull-up's 29 uA (73 uS of output conductance
+   against 11.6 uS). Every model deck now runs at the corner's
+   temperature and the bench fails on a log that reports another one. The
+   follower is fitted with GATE free at DC and held only through 1 F at AC,
+   and the fit fails if that holder carries more than 1 % of the pull-up
+   current (it carries about 1e-16 A). The amplifier's capacitance now
+   comes from its gain at 300 kHz instead of 3 MHz, and FB carries the
+   amplifier's input capacitance. The model's phase margin moved from
+   6 to 7 degrees above the transistors' to within 1 degree (``model``
+   bench).
 
 Power-good comparator and sequencer
 -----------------------------------

@@ -196,3 +196,128 @@ Review of the layout stage
        wake_pgtap_peak), ``step`` at every corner (row undershoot),
        ``noise`` (stretch row noise), and ``wake_pulse``, a wake after a
        100 ns PD pulse (rows pulse_vrefss_reset and pulse_vout_peak)
+
+Review of the built specification
+---------------------------------
+
+The signed-off circuit, benches, drawn core, model and logic were read
+again once every row held. Each finding below changed the design or a bench
+and names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - READY rose 16 clocks after PGOOD while the soft start's RC was still
+       climbing, with OUT at 1.4414, 1.4378 and 1.4452 V (tt, ss_cold,
+       ff_hot), under the 1.455 V floor. The project's row asked for
+       1.40 V only.
+     - mode change
+     - The ramp is now linear, from one bias unit into 3.2 pF, so it has a
+       defined end: it passes VREF 1.9 us after the bias starts at tt and
+       3.4 us at ss_cold. PGOOD cannot rise before the ramp is within about
+       6 % of VREF, and the 16 clocks that READY waits after PGOOD are
+       longer than the rest of the slowest ramp (0.19 us) plus the loop's
+       settling. Ten mismatch samples at ss_cold, run once outside CI, gave
+       1.4951 to 1.4997 V at READY.
+     - rows ready_output, ready_output_noload and ready_output_pulse
+       (1.47 V); the record's lowest OUT while READY is high and PD low
+       (row record_vout_min)
+   * - B2
+     - The soft start charged 20 pF from the VREF pin through 50 kohm, so
+       the pin fell to 1.013 V at every wake.
+     - mode change
+     - The ramp enters the error amplifier through a second, small PMOS
+       (MR) beside the VREF device, so the lower of the two leads and the
+       VREF pin drives only gates. The pair's well moved from TAIL to VDD,
+       because with the well at TAIL the VREF device's gate charge followed
+       TAIL's jump at bias start (49 mV on the pin at ff_hot). The model's
+       VREF port carries only a capacitance.
+     - rows vref_excursion, vref_excursion_noload and vref_excursion_pulse
+       (5 mV, behind the 10 kohm source)
+   * - B3
+     - pg_vref_kickback averaged VREF over the window, which equals the
+       source exactly, so the row read 0.000 mV whatever the comparator
+       injected.
+     - row that cannot fail
+     - The row now takes VREF's largest move within one clock period,
+       once with PGOOD settled low and once high. Measured so, the
+       comparator kicked the pin by 6.8 mV at tt, so both comparator inputs
+       now sit behind matched 50 kohm resistors with their local MIMs.
+     - row pg_vref_kickback (2 mV) in ``pgthresh``
+   * - B4
+     - seq_tb.failures counted the RTL alone, and the gate netlist that the
+       whole-circuit benches run printed its count beside it.
+     - row that cannot fail
+     - failures is the sum of the RTL's and the gate netlist's counts,
+       reset tests included; both are printed as well.
+     - row seq_bench; planted fault ready_count_early (10 failures, 5 in
+       each)
+   * - B5
+     - The model decks ran at 27 C at every corner.
+     - model
+     - Every model deck and the record run at the corner's temperature, and
+       the model and record benches fail when an ngspice log reports
+       another one.
+     - ``model`` and ``record`` benches; tests/test_model_temperature.py
+   * - B6
+     - The follower was fitted with GATE held at its 8 mA value, so it ran at
+       about 430 uA instead of the pull-up's 29 uA, and the model's phase
+       margin read 6 to 7 degrees above the transistors'.
+     - model
+     - GATE is free at DC and held only at AC, and the fit fails if the
+       holder carries more than 1 % of the pull-up current. The bench
+       prints the model's and the transistors' phase margins at the
+       transistors' worst load.
+     - row model_pm_error (3 deg); planted fault cout_array_tenfold (row
+       model_pm)
+   * - B7
+     - Magic counts metal4 over metal3 inside each MIM as wiring on top of
+       the MIM device: 110 fF on EA_OUT and 157 fF from VBP to VDD, both on
+       the optimistic side.
+     - margin
+     - scripts/mim_plates.py writes a copy of an extracted netlist without
+       the in-plate overlap, and ``make plates`` reruns loop at ff_hot and
+       psrr at ss_cold on it. The compensation MIM stays at 26 um, sized on
+       the real capacitance.
+     - ``make plates`` (outside CI), tests/test_mim_plates.py; results in
+       design_notes.rst
+   * - B8
+     - The noise post-script dropped a nan contributor silently; pgthresh
+       loaded VREF and FB unlike the circuit; the clamp's comments gave
+       900 and 60 ohm; the layout fault was a special case in the script;
+       the metal over the input pair's units differed by side.
+     - smaller
+     - The noise post-script fails on any nan, negative or unreadable
+       contributor unless it is named with its reason (the level shifter's
+       fully-on output NMOS); pgthresh carries the error amplifier, bias and
+       follower; the clamp's comments give 740 and 280 ohm; the layout
+       fault is one token of the pair's unit table; every pair unit has the
+       same metal1 (7.86 %) and metal3 (20 %) over its gate.
+     - tests/test_noise_share.py; ``pgthresh``; planted fault
+       pair_unit_crossed (LVS of ldo_ea)
+   * - P3
+     - Drawing ldo_pass and ldo_cout would leave ideal capacitors in an LVS
+       reference and a model fault that patches a schematic only.
+     - fault
+     - ldo_pass lost its two ideal junction capacitors, and ``make
+       junctions`` reruns psrr with the kit's full zero-bias junctions added
+       to the extraction. The output MIM fault is one slip of the unit count
+       in both the schematic and layout/ldo_cout.tcl, rebuilt by ``make
+       netlists layout``.
+     - ``make junctions`` (outside CI); planted fault cout_array_tenfold
+       (row model_pm); LVS of ldo_pass and ldo_cout
+   * - P5
+     - About half of the CI time went to the planted faults, and
+       pg_inputs_swapped reran the whole-circuit no-load wake.
+     - schedule
+     - pg_inputs_swapped now fails row pg_low of ``pgthresh`` (divider,
+       comparator, amplifier and bias only); cout_array_tenfold stays on
+       the ``model`` bench.
+     - CI wall time in the README

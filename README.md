@@ -10,39 +10,43 @@ bedrock-rail is a 1.5 V low-dropout regulator hard macro on SKY130 for the LNA o
           ldo_bias     ldo_ea        ldo_buf      GATE        ldo_pass (5 V NMOS,
           (beta mult.  PMOS pair,    PMOS source ----------->  isolated p-well = OUT,
            + start-up) NMOS mirror ->follower                  deep n-well = VDD)
-             | VBP       ^    ^  EA_OUT           ^              | source
-             +-----------+    | VREF_SS, FB       | clamps       OUT --+-- ldo_cout (MIM)
-     VREF -> ldo_softstart ---+                   |                    |
-     (10 kohm) (1 us ramp)    +---- FB tap <------+------- ldo_div ----+ (res_high_po string,
-                              +---- PG tap <-------------- ldo_div       feed-forward MIM)
-                              v
+             | VBP      ^  ^   ^  EA_OUT          ^              | source
+             +----------+  |   | FB               | clamps       OUT --+-- ldo_cout (MIM)
+             |   VREF -----+   |                  |                    |
+             |  (10 kohm)  | RAMP                 |                    |
+             +-> ldo_softstart (one bias unit into 3.2 pF)             |
+                           |   +---- FB tap <-----+------- ldo_div ----+ (res_high_po string,
+                           |   +---- PG tap <------------- ldo_div       feed-forward MIM)
+                           v   v
                       ldo_pgcomp (VDDL, StrongARM, 32 MHz) --PGOOD--> ldo_seq (hd cells) --> READY
-  PD --> ldo_ls --> PD_HV, PDB_HV: kill bias, clamp GATE and EA_OUT, discharge OUT (ldo_clamp)
+  PD --> ldo_ls --> PD_HV, PDB_HV: kill bias, reset RAMP, clamp GATE and EA_OUT, discharge OUT (ldo_clamp)
 ```
+
+The soft start's ramp enters the error amplifier through a second input device beside the VREF device, so the lower of VREF and the ramp leads and the VREF pin drives only gates. The ramp rises from one bias unit into 3.2 pF and passes VREF about 1.9 us after the bias starts at tt, so READY, which waits 16 clocks after PGOOD, comes once OUT has settled.
 
 ## Results
 
-The error amplifier, the follower and the bias reference (ldo_ea, ldo_buf, ldo_bias) are drawn. Their extracted netlists run inside the schematic top level, with the pass device, the output capacitor, the divider, the comparator and the other blocks still from their schematics. Every figure below is from `signoff run signoff/ldo.toml` in the CI run of 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "Extracted core" marks a figure simulated with the three drawn blocks extracted, "schematic" one from the schematic netlists alone. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
+The error amplifier, the follower, the bias reference, the pass device and the output capacitor (ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout) are drawn. Their extracted netlists run inside the schematic top level, with the divider, the soft start, the clamps, the level shifter, the comparator and the sequencer still from their schematics. Every figure below is from `signoff run signoff/ldo.toml` in the CI run of 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "Drawn cells" marks a figure simulated with the five drawn cells extracted. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
 
 | Figure | Specification | tt | ss_cold | ff_hot | Netlist |
 | --- | --- | --- | --- | --- | --- |
-| Output voltage, 0 to 8 mA | 1.455 to 1.545 V | 1.4973 to 1.5011 V | 1.4974 to 1.5009 V | 1.4971 to 1.5014 V | extracted core |
-| PSRR at 1 MHz, 8 mA | at least 20 dB | 33.9 dB | 32.7 dB | 35.2 dB | extracted core |
-| PSRR at 10 kHz, 8 mA (stretch) | at least 50 dB | 73.8 dB | 72.4 dB | 72.6 dB | extracted core |
-| Undershoot, 0.5 to 8 mA in 100 ns | at most 120 mV | 86.5 mV | 76.6 mV | 90.8 mV | extracted core |
-| Overshoot on release, 8 to 0.5 mA in 100 ns | no row | 123.7 mV | 111.9 mV | 125.4 mV | extracted core |
-| READY after PD release, 8 mA | at most 10 us | 4.20 us | 4.98 us | 3.45 us | extracted core, whole circuit |
-| OUT within 2 % after PD release, 8 mA | at most 10 us | 5.00 us | 5.95 us | 4.04 us | extracted core, whole circuit |
-| OUT after wake, 8 mA | 1.455 to 1.545 V | 1.4982 V | 1.4963 V | 1.4986 V | extracted core, whole circuit |
-| Quiescent current, no load | at most 120 uA (tt) | 109.3 uA | | | extracted core |
-| Power-down current | at most 1 uA (ff_hot) | | | 0.094 uA | extracted core |
-| Phase margin at 0 / 0.5 / 8 mA | at least 45 deg | 57.3 / 73.7 / 76.1 deg | 64.6 / 77.2 / 78.8 deg | 51.0 / 70.1 / 73.5 deg | extracted core |
-| Gain margin at 0 / 0.5 / 8 mA | at least 10 dB | 16.9 / 24.4 / 29.1 dB | 17.4 / 25.5 / 31.1 dB | 16.6 / 23.2 / 27.8 dB | extracted core |
-| Crossover at 0 / 0.5 / 8 mA | | 2.51 / 2.71 / 2.71 MHz | 2.04 / 2.13 / 2.13 MHz | 3.12 / 3.47 / 3.48 MHz | extracted core |
-| Bias reference after a 10 us supply ramp | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | extracted core |
-| Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 36.5 uVrms | 34.5 uVrms | 37.4 uVrms | extracted core |
-| Model PSRR at 1 MHz against the transistors | within 3 dB | 0.93 dB | 1.25 dB | 0.83 dB | model and extracted core |
-| Sequencer bench failures | 0 | 0 (RTL and gate netlist) | | | logic simulation |
+| Output voltage, 0 to 8 mA | 1.455 to 1.545 V | 1.4971 to 1.5009 V | 1.4971 to 1.5008 V | 1.4971 to 1.5011 V | drawn cells |
+| PSRR at 1 MHz, 8 mA | at least 20 dB | 30.9 dB | 29.8 dB | 32.0 dB | drawn cells |
+| PSRR at 10 kHz, 8 mA (stretch) | at least 50 dB | 71.9 dB | 71.1 dB | 70.8 dB | drawn cells |
+| Undershoot, 0.5 to 8 mA in 100 ns | at most 120 mV | 86.9 mV | 76.6 mV | 91.9 mV | drawn cells |
+| Overshoot on release, 8 to 0.5 mA in 100 ns | no row | 125.0 mV | 112.8 mV | 127.3 mV | drawn cells |
+| READY after PD release, 8 mA | at most 10 us | 3.79 us | 5.29 us | 2.70 us | drawn cells, whole circuit |
+| OUT within 2 % after PD release, 8 mA | at most 10 us | 3.34 us | 4.88 us | 2.23 us | drawn cells, whole circuit |
+| OUT after wake, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | drawn cells, whole circuit |
+| Quiescent current, no load | at most 120 uA (tt) | 109.1 uA | | | drawn cells |
+| Power-down current | at most 1 uA (ff_hot) | | | 0.095 uA | drawn cells |
+| Phase margin at 0 / 0.5 / 8 mA | at least 45 deg | 57.8 / 73.6 / 75.8 deg | 65.1 / 77.3 / 78.7 deg | 51.4 / 69.7 / 72.9 deg | drawn cells |
+| Gain margin at 0 / 0.5 / 8 mA | at least 10 dB | 18.2 / 25.6 / 29.6 dB | 18.7 / 26.7 / 31.4 dB | 17.0 / 24.4 / 28.2 dB | drawn cells |
+| Crossover at 0 / 0.5 / 8 mA | | 2.46 / 2.65 / 2.65 MHz | 2.00 / 2.09 / 2.09 MHz | 3.04 / 3.36 / 3.37 MHz | drawn cells |
+| Bias reference after a 10 us supply ramp | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | drawn cells |
+| Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 32.9 uVrms | 31.8 uVrms | 32.9 uVrms | drawn cells |
+| Model PSRR at 1 MHz against the transistors | within 3 dB | 1.39 dB | 0.70 dB | 1.98 dB | model and drawn cells |
+| Sequencer bench failures, RTL and gate netlist | 0 | 0 | | | logic simulation |
 | Sequencer setup / hold slack, slow and fast corners alone, 5 % derate | at least 0 ns | 21.43 / 0.18 ns | | | OpenROAD flow, `seq_flow` |
 | Sequencer routing DRC and antenna violations | 0 | 0 | | | OpenROAD flow, `seq_flow` |
 
@@ -52,51 +56,72 @@ Project rows of our own, from the same run:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 | --- | --- | --- | --- | --- | --- |
-| READY falls during 8 to 0.5 to 8 mA cycling | 0 | 0 | 0 | 0 | extracted core |
-| OUT when READY rises, 8 mA | at least 1.40 V | 1.4414 V | 1.4378 V | 1.4452 V | extracted core |
-| OUT when READY rises, no load | at least 1.40 V | 1.4409 V | 1.4384 V | 1.4449 V | extracted core |
-| Peak of OUT in a no-load wake | at most 1.60 V | 1.4956 V | 1.4879 V | 1.4992 V | extracted core |
-| Peak of the power-good tap in a no-load wake | at most 1.35 V | 1.2645 V | 1.2568 V | 1.2686 V | extracted core |
-| Bias reference after VDD dips to 0.5 V, PD low | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | extracted core |
-| Soft-start node at the end of a 100 ns PD pulse | -0.1 to 0.1 V | -0.4 mV | -0.4 mV | -0.4 mV | extracted core |
-| Peak of OUT after a 100 ns PD pulse, no load | at most 1.60 V | 1.4999 V | 1.4997 V | 1.5001 V | extracted core |
-| OUT after VDDL ramps up with PD low, 8 mA | 1.455 to 1.545 V | 1.4989 V | 1.4991 V | 1.4988 V | extracted core |
-| VDD current with VDDL at 0 V | at most 1 uA | 0.0014 uA | 0.0001 uA | 0.094 uA | extracted core |
-| OUT at which PGOOD rises, 10 mismatch samples | 1.40 to 1.455 V | 1.4159 to 1.4415 V | | | schematic (divider and comparator) |
-| Average VREF shift from comparator kickback | within 0.5 mV | 0.000 mV | 0.000 mV | 0.000 mV | schematic (divider and comparator) |
-| Divider share of the output noise | at least 1 uV | 9.7 uV | 8.8 uV | 10.0 uV | extracted core |
-| Model's own phase margin, worst of 0, 0.5 and 8 mA | at least 45 deg | 63.3 deg | 68.3 deg | 57.9 deg | model |
-| Lowest OUT during logic bursts in the 200 us record | 1.455 to 1.545 V | 1.4764 V | | | model |
-| Longest READY time in the 200 us record | at most 10 us | 4.51 us | | | model and sequencer RTL |
+| OUT when READY rises, 8 mA | at least 1.47 V | 1.4990 V | 1.4977 V | 1.4993 V | drawn cells |
+| OUT when READY rises, no load | at least 1.47 V | 1.4999 V | 1.4983 V | 1.5005 V | drawn cells |
+| OUT when READY rises after a 100 ns PD pulse, no load | at least 1.47 V | 1.4999 V | 1.4983 V | 1.5005 V | drawn cells |
+| VREF pin's largest move behind 10 kohm during a wake, 8 mA | at most 5 mV | 2.57 mV | 2.08 mV | 2.99 mV | drawn cells |
+| The same, no load | at most 5 mV | 3.03 mV | 2.42 mV | 4.03 mV | drawn cells |
+| The same, after a 100 ns PD pulse, no load | at most 5 mV | 2.47 mV | 1.96 mV | 3.08 mV | drawn cells |
+| READY falls during 8 to 0.5 to 8 mA cycling | 0 | 0 | 0 | 0 | drawn cells |
+| Peak of OUT in a no-load wake | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5006 V | drawn cells |
+| Peak of the power-good tap in a no-load wake | at most 1.35 V | 1.2633 V | 1.2631 V | 1.2637 V | drawn cells |
+| Soft-start ramp at the end of a 100 ns PD pulse | -0.1 to 0.1 V | -6.8 mV | -5.6 mV | -8.3 mV | drawn cells |
+| Peak of OUT after a 100 ns PD pulse, no load | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5006 V | drawn cells |
+| Bias reference after VDD dips to 0.5 V, PD low | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | drawn cells |
+| OUT after VDDL ramps up with PD low, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | drawn cells |
+| VDD current with VDDL at 0 V | at most 1 uA | 0.0018 uA | 0.0005 uA | 0.095 uA | drawn cells |
+| Lowest VDD pin voltage holding OUT within 1 %, 8 mA | at most 3.0 V | 2.416 V | 2.524 V | 2.315 V | drawn cells |
+| Move of OUT across 3.135 to 3.465 V, 8 mA | at most 4.5 mV | 0.057 mV | 0.050 mV | 0.082 mV | drawn cells |
+| Move of OUT from no load to 8 mA, DC | at most 4.5 mV | 0.90 mV | 0.66 mV | 1.23 mV | drawn cells |
+| OUT at which PGOOD rises, 10 mismatch samples | 1.40 to 1.455 V | 1.4156 to 1.4409 V | | | drawn cells |
+| PGOOD with OUT at 1.35 V | at most 0.2 V | 0.0 V | 0.0 V | 0.0001 V | drawn cells |
+| VREF pin's largest move within one clock period | at most 2 mV | 0.56 mV | 0.38 mV | 0.81 mV | drawn cells |
+| Divider share of the output noise | at least 1 uV | 9.7 uV | 8.8 uV | 10.0 uV | drawn cells |
+| Model's own phase margin, worst of 0, 0.5 and 8 mA | at least 45 deg | 57.0 deg | 64.8 deg | 50.1 deg | model |
+| Model against transistors, phase margin at the worst load | at most 3 deg | 0.82 deg | 0.29 deg | 1.29 deg | model and drawn cells |
+| Lowest OUT in the 200 us record while READY is high and PD low | 1.455 to 1.545 V | 1.4735 V | | | model |
+| Longest READY time in the 200 us record | at most 10 us | 2.37 us | | | model and sequencer RTL |
 
-The drawn blocks alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, each block's bench on its extracted netlist):
+The drawn cells alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, each cell's bench on its extracted netlist):
 
-| Block | Figure | Limit | tt | ss_cold | ff_hot | Area |
+| Cell | Figure | Limit | tt | ss_cold | ff_hot | Area |
 | --- | --- | --- | --- | --- | --- | --- |
-| ldo_ea | gain at 100 Hz | at least 40 dB | 52.0 dB | 53.1 dB | 50.2 dB | 4281 um2 |
-| ldo_ea | unity-gain frequency | at least 2.5 MHz | 3.36 MHz | 2.65 MHz | 4.29 MHz | |
+| ldo_ea | gain at 100 Hz | at least 40 dB | 52.4 dB | 53.3 dB | 51.0 dB | 4281 um2 |
+| ldo_ea | unity-gain frequency | at least 2.5 MHz | 3.30 MHz | 2.62 MHz | 4.19 MHz | |
 | ldo_buf | GATE slew, rising | at least 2.2 V/us | 34.3 V/us | 22.9 V/us | 49.2 V/us | 3863 um2 |
 | ldo_bias | current of one bias unit | 1.0 to 3.5 uA | 1.99 uA | 1.33 uA | 2.98 uA | 2163 um2 |
+| ldo_pass | Vgs at 8 mA less the kit device's | -10 to 10 mV | 0.00 mV | 0.60 mV | -0.59 mV | 3278 um2 |
+| ldo_cout | capacitance at 1 MHz | 4.3 to 6.1 pF | 5.30 pF | 5.92 pF | 4.71 pF | 3523 um2 |
 
-Extraction moved the binding figures by little. Against the same circuit on its schematic netlists, PSRR at 1 MHz fell by 1.7 dB at every corner (35.6, 34.5 and 37.0 dB on the schematic), the undershoot rose by 2 mV (84.5, 74.5 and 88.9 mV) and the no-load phase margin rose by 1 to 1.5 degrees (56.1, 63.7 and 49.5 degrees), because the drawn blocks add capacitance on EA_OUT. The corner crossings (ff at 3.135 V and 85 C, ss at 3.465 V and -40 C, and resistors and capacitors at the corner opposite the transistors) are in `doc/crossings.rst`, and every row held there.
+Drawing the output stage moved the binding figures by little. Against the same circuit with ldo_pass and ldo_cout from their schematics, PSRR at 1 MHz fell by 0.03 to 0.08 dB, the no-load phase margin by 0.7 to 0.8 degrees and the undershoot rose by at most 0.5 mV. ldo_cout's reading includes 0.22 pF of MIM plate overlap that Magic counts twice; the design notes give the margins without it (`make plates`) and with the pass device's full well junctions (`make junctions`). The corner crossings (ff at 3.135 V and 85 C, ss at 3.465 V and -40 C, and resistors and capacitors at the corner opposite the transistors) are in `doc/crossings.rst`, and every row held there.
 
-The datasheet (`doc/datasheet.rst`) gives every figure with its curves, the model's agreement and the 200 us record. The misses and everything not built yet are listed in `signoff/pending`. The whole regulator waking from power-down at tt is shown below (`make`, wake bench), then the drawn core (`make core-plot`).
+The datasheet (`doc/datasheet.rst`) gives every figure with its curves, the model's agreement and the 200 us record. Everything not built yet and the one check that signoff could not run are listed in `signoff/pending`. The whole regulator waking from power-down at tt is shown below (`signoff run`, wake bench), then the drawn cells (`make core-plot`).
 
 ![Wake at tt](doc/wake_tt.png)
 
-![Drawn core: ldo_ea, ldo_buf, ldo_bias](doc/core_layout.png)
+![Drawn cells: ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout](doc/core_layout.png)
 
 ## Building and signing off
 
 ```
-make            # netlists, the gate-level sequencer, the drawn core, and a wake run at tt with build/plots/wake.png
-make check      # builds, runs the unit tests and `signoff run` on every configuration in signoff/
-make crossings  # the corner crossings, outside CI, into doc/crossings.rst
+make            # checks the tools, installs matplotlib and pytest if missing, builds every netlist,
+                # the gate-level sequencer and the drawn cells, and runs a wake at tt (build/plots/wake.png)
+make check      # the same set-up and build, the unit tests, then `signoff run` on every configuration in signoff/
+```
+
+These two commands do all the set-up that a fresh clone needs on a machine with the EDA tools. Both start with `make deps`, which stops with the name of any missing tool (ngspice with its XSPICE code models, xschem, Magic, Netgen, OpenVAF, Yosys, Icarus Verilog, KLayout, `signoff`, patch) or a missing SKY130 PDK under `$PDK_ROOT`, and installs the Python packages that the plots and tests import (matplotlib, pytest) with pip when they are absent. The sequencer's flow also needs the OpenROAD flow under `$FLOW_HOME`. `make check` is the test command that CI (`.ci/run`) calls, and `signoff` is the project's sign-off tool, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first.
+
+Other targets, outside CI:
+
+```
+make crossings  # the corner crossings into doc/crossings.rst
+make plates     # loop at ff_hot and psrr at ss_cold without the double-counted MIM plate overlap
+make junctions  # psrr at every corner with the pass device's full well junction capacitance
 make plots      # the datasheet's curves from the last sign-off run
 make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE with the klayout module)
 ```
 
-`make`, `make plots` and the unit tests need matplotlib (`python3 -m pip install matplotlib`). `make check` is the test command that CI (`.ci/run`) calls. It needs ngspice (with its XSPICE code models), xschem, Magic, OpenVAF, Yosys, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, pytest and the SKY130 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first. On 8 cores the whole `.ci/run` on a clean clone took 1082 s (2026-12-25), faults included: the whole-regulator rows took 505 s and its four planted faults 547 s, with the drawn core extracted, the model, the record and the flow.
+CI_TIME_PLACEHOLDER
 
 ## Ports
 
@@ -118,14 +143,14 @@ make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE wi
 | Path | Contents |
 | --- | --- |
 | xschem/ | leaf-cell schematics |
-| layout/ | one Magic script per drawn cell (ldo_ea, ldo_buf, ldo_bias) |
+| layout/ | one Magic script per drawn cell (ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout) |
 | crossings/ | the configuration of the corner crossings, kept out of CI |
 | model/ | the Verilog-A model, its fit, its bench and the 200 us record |
 | spice/ldo_top.spice | hand-written top level (ldo_core and ldo_top) |
 | rtl/ | the sequencer and its self-checking testbench |
 | benches/ | one ngspice deck per bench, and the sequencer's bench script |
-| scripts/ | gate netlist to SPICE, crossings, burst generator and plots |
+| scripts/ | gate netlist to SPICE, crossings, burst generator, plots, and the plate-overlap and junction checks |
 | flow/ | the sequencer's stock OpenROAD flow configuration and its run script |
-| signoff/ | the sign-off configurations (whole regulator and drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (whole regulator and drawn cells), the locked limits and the pending list |
 | tests/ | unit tests, cases/ and faults/ |
 | doc/ | design review, design notes, corner crossings and plots |
