@@ -48,15 +48,9 @@ def in_plate_areas(gds):
     """Overlap area of metal4 over metal3 inside each MIM, keyed by the MIM's sorted sides in um."""
     import klayout.db as db
 
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
+    from gds_regions import read_regions
 
-    def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-
-    metal3, metal4, capm = region(MET3), region(MET4), region(CAPM)
-    scale = layout.dbu
+    (metal3, metal4, capm), scale = read_regions(gds, (MET3, MET4, CAPM))
     areas = defaultdict(list)
     for polygon in capm.each():
         box = polygon.bbox()

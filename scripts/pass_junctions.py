@@ -30,18 +30,10 @@ class JunctionError(Exception):
 
 def well_geometry(gds):
     """Area (um2) and edge (um) of the isolated p-well and of the deep n-well."""
-    import klayout.db as db
+    from gds_regions import read_regions
 
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-
-    deep, ring = region(DNWELL), region(NWELL)
+    (deep, ring), scale = read_regions(gds, (DNWELL, NWELL))
     pwell = deep - ring
-    scale = layout.dbu
     return {
         "pwell": (pwell.area() * scale * scale, pwell.perimeter() * scale),
         "dnwell": (deep.area() * scale * scale, deep.perimeter() * scale),
