@@ -119,8 +119,9 @@ Soft start loaded the reference pin
    ss_cold on the schematic (34.0 to 31.9 dB) and raises TAIL to 2.61 V at
    ss_cold, which leaves the tail 0.52 V of headroom at 3.135 V. The wake
    benches now read the pin's largest move behind its 10 kohm source at
-   2.1 to 3.0 mV at 8 mA and 2.4 to 4.0 mV with no load, against 187 mV
-   before at tt.
+   2.1 to 3.0 mV at 8 mA and 2.4 to 4.0 mV with no load. The same
+   measurement on the previous circuit's ``wake`` bench read 192, 177 and
+   211 mV at tt, ss_cold and ff_hot.
 
 Comparator kickback on the shared reference
    Measured at the decision instant rather than averaged, the StrongARM
