@@ -223,6 +223,10 @@ fixed-seed mismatch samples at each corner.
      - 1.98 dB
      - model and extracted, ``model``
 
+Output noise is a .noise estimate. The comparator is clocked and ngspice has
+no periodic noise analysis, so its share is not in the figure, which covers
+the regulation loop with the clock held still.
+
 Regulation
 ----------
 
@@ -274,10 +278,6 @@ drain side adds to the dropout.
 The project's 3.0 V dropout limit keeps OUT within 1 % through a sag of the
 shared rail well under its 3.135 V floor, and the line and load limits hold
 each effect to a tenth of the output window's half-width.
-
-Output noise is a .noise estimate. The comparator is clocked and ngspice has
-no periodic noise analysis, so its share is not in the figure, which covers
-the regulation loop with the clock held still.
 
 Supply rejection
 ----------------
