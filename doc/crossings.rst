@@ -59,7 +59,7 @@ psrr at ff_lowv_hot
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 31.414 | dB | ff_lowv_hot | 31.414 | 31.414 | met on the schematic |
+   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 31.422 | dB | ff_lowv_hot | 31.422 | 31.422 | met on the schematic |
    | PSRR at 10 kHz, 8 mA | at least 50 | 69.566 | dB | ff_lowv_hot | 69.566 | 69.566 | met on the schematic (stretch) |
 
 
@@ -70,8 +70,8 @@ psrr at ss_highv_cold
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 30.573 | dB | ss_highv_cold | 30.573 | 30.573 | met on the schematic |
-   | PSRR at 10 kHz, 8 mA | at least 50 | 71.861 | dB | ss_highv_cold | 71.861 | 71.861 | met on the schematic (stretch) |
+   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 30.56 | dB | ss_highv_cold | 30.56 | 30.56 | met on the schematic |
+   | PSRR at 10 kHz, 8 mA | at least 50 | 71.86 | dB | ss_highv_cold | 71.86 | 71.86 | met on the schematic (stretch) |
 
 
 psrr at ss_rc_low
@@ -81,8 +81,8 @@ psrr at ss_rc_low
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 31.906 | dB | ss_rc_low | 31.906 | 31.906 | met on the schematic |
-   | PSRR at 10 kHz, 8 mA | at least 50 | 72.074 | dB | ss_rc_low | 72.074 | 72.074 | met on the schematic (stretch) |
+   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 31.924 | dB | ss_rc_low | 31.924 | 31.924 | met on the schematic |
+   | PSRR at 10 kHz, 8 mA | at least 50 | 72.073 | dB | ss_rc_low | 72.073 | 72.073 | met on the schematic (stretch) |
 
 
 psrr at ff_rc_high
@@ -92,8 +92,8 @@ psrr at ff_rc_high
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 29.862 | dB | ff_rc_high | 29.862 | 29.862 | met on the schematic |
-   | PSRR at 10 kHz, 8 mA | at least 50 | 70.141 | dB | ff_rc_high | 70.141 | 70.141 | met on the schematic (stretch) |
+   | PSRR from the supply pin at 1 MHz, 8 mA | at least 20 | 29.836 | dB | ff_rc_high | 29.836 | 29.836 | met on the schematic |
+   | PSRR at 10 kHz, 8 mA | at least 50 | 70.14 | dB | ff_rc_high | 70.14 | 70.14 | met on the schematic (stretch) |
 
 
 step at ff_lowv_hot
@@ -103,7 +103,7 @@ step at ff_lowv_hot
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 92.053 | mV | ff_lowv_hot | 92.053 | 92.053 | met on the schematic |
+   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 92.056 | mV | ff_lowv_hot | 92.056 | 92.056 | met on the schematic |
 
 
 step at ss_highv_cold
@@ -113,7 +113,7 @@ step at ss_highv_cold
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 75.25 | mV | ss_highv_cold | 75.25 | 75.25 | met on the schematic |
+   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 75.282 | mV | ss_highv_cold | 75.282 | 75.282 | met on the schematic |
 
 
 step at ss_rc_low
@@ -123,7 +123,7 @@ step at ss_rc_low
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 62.497 | mV | ss_rc_low | 62.497 | 62.497 | met on the schematic |
+   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 62.516 | mV | ss_rc_low | 62.516 | 62.516 | met on the schematic |
 
 
 step at ff_rc_high
@@ -133,7 +133,7 @@ step at ff_rc_high
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 111.04 | mV | ff_rc_high | 111.04 | 111.04 | met on the schematic |
+   | Undershoot for a 0.5 to 8 mA load step with 100 ns edges | at most 120 | 111.06 | mV | ff_rc_high | 111.06 | 111.06 | met on the schematic |
 
 
 loop at ff_lowv_hot
@@ -143,8 +143,8 @@ loop at ff_lowv_hot
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 51.174 | deg | ff_lowv_hot | 51.174 | 51.174 | met on the schematic |
-   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 17.206 | dB | ff_lowv_hot | 17.206 | 17.206 | met on the schematic |
+   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 51.715 | deg | ff_lowv_hot | 51.715 | 51.715 | met on the schematic |
+   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 17.17 | dB | ff_lowv_hot | 17.17 | 17.17 | met on the schematic |
 
 
 loop at ss_highv_cold
@@ -154,8 +154,8 @@ loop at ss_highv_cold
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 64.061 | deg | ss_highv_cold | 64.061 | 64.061 | met on the schematic |
-   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 18.232 | dB | ss_highv_cold | 18.232 | 18.232 | met on the schematic |
+   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 64.55 | deg | ss_highv_cold | 64.55 | 64.55 | met on the schematic |
+   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 19.228 | dB | ss_highv_cold | 19.228 | 19.228 | met on the schematic |
 
 
 loop at ss_rc_low
@@ -165,8 +165,8 @@ loop at ss_rc_low
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 58.991 | deg | ss_rc_low | 58.991 | 58.991 | met on the schematic |
-   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 18.413 | dB | ss_rc_low | 18.413 | 18.413 | met on the schematic |
+   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 59.424 | deg | ss_rc_low | 59.424 | 59.424 | met on the schematic |
+   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 18.362 | dB | ss_rc_low | 18.362 | 18.362 | met on the schematic |
 
 
 loop at ff_rc_high
@@ -176,8 +176,8 @@ loop at ff_rc_high
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 56.573 | deg | ff_rc_high | 56.573 | 56.573 | met on the schematic |
-   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 17.217 | dB | ff_rc_high | 17.217 | 17.217 | met on the schematic |
+   | Regulation loop phase margin at 0, 0.5 and 8 mA | at least 45 | 57.179 | deg | ff_rc_high | 57.179 | 57.179 | met on the schematic |
+   | Regulation loop gain margin at 0, 0.5 and 8 mA | at least 10 | 17.187 | dB | ff_rc_high | 17.187 | 17.187 | met on the schematic |
 
 
 pd at ff_lowv_hot
@@ -210,7 +210,7 @@ pd at ss_rc_low
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
    | Power-down current from the 3.3 V pin | at most 1 | 0.00048563 | uA | ss_rc_low | 0.00048563 | 0.00048563 | met on the schematic |
-   | VDD current with the logic supply at 0 V and PD low | at most 1 | 0.0004856 | uA | ss_rc_low | 0.0004856 | 0.0004856 | met on the schematic |
+   | VDD current with the logic supply at 0 V and PD low | at most 1 | 0.00048561 | uA | ss_rc_low | 0.00048561 | 0.00048561 | met on the schematic |
 
 
 pd at ff_rc_high
@@ -311,8 +311,8 @@ noise at ff_lowv_hot
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Output noise 100 Hz to 1 MHz, reference excluded | at most 60 | 33.018 | uV | ff_lowv_hot | 33.018 | 33.018 | met on the schematic (stretch) |
-   | Divider share of the output noise, which shows that the poly resistors make noise | at least 1 | 10.014 | uV | ff_lowv_hot | 10.014 | 10.014 | met on the schematic |
+   | Output noise 100 Hz to 1 MHz, reference excluded | at most 60 | 33.092 | uV | ff_lowv_hot | 33.092 | 33.092 | met on the schematic (stretch) |
+   | Divider share of the output noise, which shows that the poly resistors make noise | at least 1 | 10.022 | uV | ff_lowv_hot | 10.022 | 10.022 | met on the schematic |
 
 
 noise at ss_highv_cold
@@ -333,8 +333,8 @@ noise at ss_rc_low
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Output noise 100 Hz to 1 MHz, reference excluded | at most 60 | 27.947 | uV | ss_rc_low | 27.947 | 27.947 | met on the schematic (stretch) |
-   | Divider share of the output noise, which shows that the poly resistors make noise | at least 1 | 7.8793 | uV | ss_rc_low | 7.8793 | 7.8793 | met on the schematic |
+   | Output noise 100 Hz to 1 MHz, reference excluded | at most 60 | 28.004 | uV | ss_rc_low | 28.004 | 28.004 | met on the schematic (stretch) |
+   | Divider share of the output noise, which shows that the poly resistors make noise | at least 1 | 7.8858 | uV | ss_rc_low | 7.8858 | 7.8858 | met on the schematic |
 
 
 noise at ff_rc_high
@@ -344,8 +344,8 @@ noise at ff_rc_high
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Output noise 100 Hz to 1 MHz, reference excluded | at most 60 | 37.001 | uV | ff_rc_high | 37.001 | 37.001 | met on the schematic (stretch) |
-   | Divider share of the output noise, which shows that the poly resistors make noise | at least 1 | 11.228 | uV | ff_rc_high | 11.228 | 11.228 | met on the schematic |
+   | Output noise 100 Hz to 1 MHz, reference excluded | at most 60 | 37.169 | uV | ff_rc_high | 37.169 | 37.169 | met on the schematic (stretch) |
+   | Divider share of the output noise, which shows that the poly resistors make noise | at least 1 | 11.246 | uV | ff_rc_high | 11.246 | 11.246 | met on the schematic |
 
 
 wake_pulse at ff_lowv_hot
@@ -356,8 +356,8 @@ wake_pulse at ff_lowv_hot
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
    | OUT when READY rises after a 100 ns PD pulse, no load: within 2 % of nominal | at least 1.47 | 1.5005 | V | ff_lowv_hot | 1.5005 | 1.5005 | met on the schematic |
-   | Largest move of the VREF pin behind its 10 kohm source after a 100 ns PD pulse, no load | at most 5 | 3.3371 | mV | ff_lowv_hot | 3.3371 | 3.3371 | met on the schematic |
-   | Soft-start ramp at the end of a 100 ns PD pulse: it restarts from the bottom | at least -0.1, at most 0.1 | -0.0075146 | V | ff_lowv_hot | -0.0075146 | -0.0075146 | met on the schematic |
+   | Largest move of the VREF pin behind its 10 kohm source after a 100 ns PD pulse, no load | at most 5 | 2.7321 | mV | ff_lowv_hot | 2.7321 | 2.7321 | met on the schematic |
+   | Soft-start ramp at the end of a 100 ns PD pulse: it restarts from the bottom | at least -0.1, at most 0.1 | -0.0075145 | V | ff_lowv_hot | -0.0075145 | -0.0075145 | met on the schematic |
    | Peak of OUT after a 100 ns PD pulse, no load | at most 1.6 | 1.5005 | V | ff_lowv_hot | 1.5005 | 1.5005 | met on the schematic |
 
 
@@ -368,9 +368,9 @@ wake_pulse at ss_highv_cold
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | OUT when READY rises after a 100 ns PD pulse, no load: within 2 % of nominal | at least 1.47 | 1.4986 | V | ss_highv_cold | 1.4986 | 1.4986 | met on the schematic |
-   | Largest move of the VREF pin behind its 10 kohm source after a 100 ns PD pulse, no load | at most 5 | 2.8965 | mV | ss_highv_cold | 2.8965 | 2.8965 | met on the schematic |
-   | Soft-start ramp at the end of a 100 ns PD pulse: it restarts from the bottom | at least -0.1, at most 0.1 | -0.0061559 | V | ss_highv_cold | -0.0061559 | -0.0061559 | met on the schematic |
+   | OUT when READY rises after a 100 ns PD pulse, no load: within 2 % of nominal | at least 1.47 | 1.4991 | V | ss_highv_cold | 1.4991 | 1.4991 | met on the schematic |
+   | Largest move of the VREF pin behind its 10 kohm source after a 100 ns PD pulse, no load | at most 5 | 2.5454 | mV | ss_highv_cold | 2.5454 | 2.5454 | met on the schematic |
+   | Soft-start ramp at the end of a 100 ns PD pulse: it restarts from the bottom | at least -0.1, at most 0.1 | -0.006155 | V | ss_highv_cold | -0.006155 | -0.006155 | met on the schematic |
    | Peak of OUT after a 100 ns PD pulse, no load | at most 1.6 | 1.4999 | V | ss_highv_cold | 1.4999 | 1.4999 | met on the schematic |
 
 
@@ -407,9 +407,9 @@ pgthresh at ff_lowv_hot
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | OUT at which PGOOD rises, clocked, through the divider and the 10 kohm reference source | at least 1.4, at most 1.455 | 1.4144 | V | ff_lowv_hot sample 1 | 1.4144 | 1.4394 | met on the schematic |
-   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 1.4008 | mV | ff_lowv_hot | 1.4008 | 1.4008 | met on the schematic |
-   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | 5.7556e-05 | V | ff_lowv_hot | 5.7556e-05 | 5.7556e-05 | met on the schematic |
+   | OUT at which PGOOD rises, clocked, through the divider and the 10 kohm reference source | at least 1.4, at most 1.455 | 1.414 | V | ff_lowv_hot sample 1 | 1.414 | 1.4394 | met on the schematic |
+   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 0.76358 | mV | ff_lowv_hot | 0.76358 | 0.76358 | met on the schematic |
+   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | 5.7581e-05 | V | ff_lowv_hot | 5.7581e-05 | 5.7581e-05 | met on the schematic |
 
 
 pgthresh at ss_highv_cold
@@ -419,9 +419,9 @@ pgthresh at ss_highv_cold
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | OUT at which PGOOD rises, clocked, through the divider and the 10 kohm reference source | at least 1.4, at most 1.455 | 1.4406 | V | ss_highv_cold sample 2 | 1.4159 | 1.4406 | met on the schematic |
-   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 0.74058 | mV | ss_highv_cold | 0.74058 | 0.74058 | met on the schematic |
-   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | -7.1232e-08 | V | ss_highv_cold | -7.1232e-08 | -7.1232e-08 | met on the schematic |
+   | OUT at which PGOOD rises, clocked, through the divider and the 10 kohm reference source | at least 1.4, at most 1.455 | 1.4409 | V | ss_highv_cold sample 2 | 1.4163 | 1.4409 | met on the schematic |
+   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 0.40582 | mV | ss_highv_cold | 0.40582 | 0.40582 | met on the schematic |
+   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | -7.5115e-08 | V | ss_highv_cold | -7.5115e-08 | -7.5115e-08 | met on the schematic |
 
 
 pgthresh at ss_rc_low
@@ -432,8 +432,8 @@ pgthresh at ss_rc_low
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
    | OUT at which PGOOD rises, clocked, through the divider and the 10 kohm reference source | at least 1.4, at most 1.455 | 1.44 | V | ss_rc_low sample 2 | 1.4162 | 1.44 | met on the schematic |
-   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 1.0941 | mV | ss_rc_low | 1.0941 | 1.0941 | met on the schematic |
-   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | 9.7138e-07 | V | ss_rc_low | 9.7138e-07 | 9.7138e-07 | met on the schematic |
+   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 0.59737 | mV | ss_rc_low | 0.59737 | 0.59737 | met on the schematic |
+   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | 9.8386e-07 | V | ss_rc_low | 9.8386e-07 | 9.8386e-07 | met on the schematic |
 
 
 pgthresh at ff_rc_high
@@ -443,9 +443,9 @@ pgthresh at ff_rc_high
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | OUT at which PGOOD rises, clocked, through the divider and the 10 kohm reference source | at least 1.4, at most 1.455 | 1.4459 | V | ff_rc_high sample 5 | 1.41 | 1.4459 | met on the schematic |
-   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 0.93292 | mV | ff_rc_high | 0.93292 | 0.93292 | met on the schematic |
-   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | 0.00010113 | V | ff_rc_high | 0.00010113 | 0.00010113 | met on the schematic |
+   | OUT at which PGOOD rises, clocked, through the divider and the 10 kohm reference source | at least 1.4, at most 1.455 | 1.4459 | V | ff_rc_high sample 5 | 1.4103 | 1.4459 | met on the schematic |
+   | Largest move of the VREF pin within one clock period, PGOOD settled low and high | at most 2 | 0.5107 | mV | ff_rc_high | 0.5107 | 0.5107 | met on the schematic |
+   | PGOOD with OUT at 1.35 V, 75 mV under the power-good level | at most 0.2 | 0.0001011 | V | ff_rc_high | 0.0001011 | 0.0001011 | met on the schematic |
 
 
 dropout at ff_lowv_hot
