@@ -82,7 +82,10 @@ Wake overshoot with no load
    the resistor adds 15.3 uV of the 36.5 uVrms output noise at tt. The ramp
    starts at PD release but the bias reference needs about 1 us to start, so
    OUT first jumps to about 70 % of its final value and then follows the
-   ramp (``wake`` bench at tt, doc/wake_tt.png).
+   ramp (``wake`` bench at tt). The next two notes replace this RC with a
+   linear ramp from a bias current, which keeps the peak at 1.5000, 1.4999
+   and 1.5006 V, no longer loads VREF and drops the resistor's noise
+   (32.9 uVrms at tt now).
 
 READY before regulation
    With the RC soft start, READY rose 16 clocks after PGOOD while the ramp
@@ -436,4 +439,11 @@ Timing of the long transients
    extracted the whole ``.ci/run`` took 1029 s. With the model, the record
    and the flow added it took 1025 to 1082 s. The model fault aims at the ``model``
    bench, which runs in about 12 s a corner, and the flow takes about a
-   minute beside the wake benches.
+   minute beside the wake benches. About half of that time went to the
+   faults, and pg_inputs_swapped reran the whole-circuit no-load wake, so it
+   now fails row pg_low of the ``pgthresh`` bench instead, and the faults
+   took 139 s. Extracting ldo_pass takes 2.9 s and ldo_cout 1.6 s (both
+   timed once with ``signoff extract``), and the drawn cells' configuration
+   runs in under 20 s. With the clocked ``wake_pulse``, the larger
+   ``pgthresh`` and the three regulation benches, the whole ``.ci/run`` on a
+   clean clone took 946 s (rows 780 s).
