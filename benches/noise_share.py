@@ -45,11 +45,10 @@ def left_out(text, silent=SILENT):
         name, value = match[1], value_of(match[1], match[2])
         if not unusable(value):
             continue
-        reason = next((why for prefix, why in silent.items() if name.startswith(prefix)), None)
-        if reason is None:
+        device = next((prefix for prefix in silent if name.startswith(prefix)), None)
+        if device is None:
             raise ValueError(f"{name} has no usable noise value: {match[2]}")
-        device = next(prefix for prefix in silent if name.startswith(prefix))
-        named[device.rstrip(".")] = reason
+        named[device.rstrip(".")] = silent[device]
     return named
 
 
