@@ -118,8 +118,7 @@ foreach row {top bottom} sign {1 -1} {
     set inner_y [expr {$py + $sign * 0.155}]
     set strap_y [expr {$py + $sign * $strap_end}]
 
-    set index 0
-    foreach unit $pair_row($row) {
+    foreach unit $pair_row($row) index {0 1 2 3 4 5} {
         set gx [expr {$px - 12.225 + 4.89 * $index}]
         set left [expr {$gx - 2.145}]
         set right [expr {$gx + 2.145}]
@@ -128,7 +127,6 @@ foreach row {top bottom} sign {1 -1} {
             rect m1 [expr {$gx - 2.26}] [expr {min($pad_y, $inner_y)}] \
                 [expr {$gx + 2.26}] [expr {max($pad_y, $inner_y)}]
             via1 $gx $tail_y
-            incr index
             continue
         }
         lassign $unit gate_net drain_net
@@ -147,7 +145,6 @@ foreach row {top bottom} sign {1 -1} {
         rect m1 [expr {$gx - 0.3}] [expr {min($pad_y, $strap_y)}] \
             [expr {$gx + 0.3}] [expr {max($pad_y, $strap_y)}]
         via1 $gx [expr {$py + $sign * $track($gate_net)}]
-        incr index
     }
 }
 
