@@ -446,4 +446,4 @@ Timing of the long transients
    timed once with ``signoff extract``), and the drawn cells' configuration
    runs in under 20 s. With the clocked ``wake_pulse``, the larger
    ``pgthresh`` and the three regulation benches, the whole ``.ci/run`` on a
-   clean clone took 852 and 946 s in two runs (rows 688 and 780 s).
+   clean clone took 852 to 979 s in three runs (rows 688 to 809 s).

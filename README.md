@@ -121,7 +121,7 @@ make plots      # the datasheet's curves from the last sign-off run
 make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE with the klayout module)
 ```
 
-On 8 cores the whole `.ci/run` on a clean clone took 852 to 946 s (two runs, 2026-12-25): the whole-regulator rows took 688 to 780 s and its four planted faults 136 to 139 s, with the five drawn cells extracted, the model, the record and the flow; the drawn cells' own configuration took under 20 s.
+On 8 cores the whole `.ci/run` on a clean clone took 852 to 979 s (three runs, 2026-12-25): the whole-regulator rows took 688 to 809 s and its four planted faults 136 to 144 s, with the five drawn cells extracted, the model, the record and the flow; the drawn cells' own configuration took under 20 s.
 
 ## Ports
 
