@@ -192,14 +192,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C2 W=22 L=22 MF=1 model=cap
 C {devices/lab_pin.sym} 200 970 0 0 {name=l119 lab=VREF_IN}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l120 lab=VSS}
 T {about 1 pF, absorbs the input pair's kickback charge behind R2} 260 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=R1 W=1 L=156 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l121 lab=PGTAP}
-C {devices/lab_pin.sym} 600 1030 0 0 {name=l122 lab=PGTAP_IN}
+C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=R1[7:1] W=1 L=21.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l121 lab=PGTAP,PGTAP_SEG[6:1]}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=l122 lab=PGTAP_SEG[6:1],PGTAP_IN}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l123 lab=VSS}
-T {50 kohm, matched to R2} 660 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R2 W=1 L=156 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 970 0 0 {name=l124 lab=VREF}
-C {devices/lab_pin.sym} 1000 1030 0 0 {name=l125 lab=VREF_IN}
+T {50 kohm as seven straight segments, as drawn, matched to R2;
+the 21.3 um segments make up for the seven heads} 660 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R2[7:1] W=1 L=21.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 970 0 0 {name=l124 lab=VREF,VREF_SEG[6:1]}
+C {devices/lab_pin.sym} 1000 1030 0 0 {name=l125 lab=VREF_SEG[6:1],VREF_IN}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l126 lab=VSS}
 T {50 kohm: with C2 it keeps the kickback off the VREF pin,
 which the error amplifier shares (under 1 mV left at the pin)} 1060 940 0 0 0.2 0.2 {}
