@@ -37,3 +37,10 @@ export PRE_DETAIL_PLACE_TCL = $(SEQ_PAD_TCL)
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(SEQ_PAD_TCL)
 export PRE_CTS_TCL = $(SEQ_PAD_TCL)
 export PRE_GLOBAL_ROUTE_TCL = $(SEQ_PAD_TCL)
+
+# pins fixed on the bottom edge for the macro's straight wires
+export IO_CONSTRAINTS = $(SEQ_FLOW_DIR)/io_pins.tcl
+
+# The flow's own copy of this delay buffer breaks licon.8a in Magic's full
+# rules, which the macro's sign-off runs on every cell, so it is not used.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1

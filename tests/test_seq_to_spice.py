@@ -64,3 +64,13 @@ def test_missing_inputs_fail(tmp_path):
     result, _ = convert(tmp_path, "seq_known.v", cells=os.path.join(CASES, "no_such_cells.spice"))
     assert result.returncode != 0
     assert "cannot read cell netlist" in result.stderr
+
+
+def test_physical_cells_get_their_rails(tmp_path):
+    result, lines = convert(tmp_path, "seq_physical.v")
+    assert result.returncode == 0, result.stderr
+    assert lines[2:-1] == [
+        "Xready_reg CLK PGOOD RESET_N VSS VSS VDDL VDDL READY sky130_fd_sc_hd__dfrtp_1",
+        "XTAP_TAPCELL_ROW_0_0 VSS VDDL sky130_fd_sc_hd__tapvpwrvgnd_1",
+        "XFILLER_0_4 VSS VSS VDDL VDDL sky130_fd_sc_hd__fill_2",
+    ]
