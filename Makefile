@@ -6,20 +6,22 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/ldo_seq.spice
-DRAWN := ldo_ea ldo_buf ldo_bias ldo_pass ldo_cout
+ROUTED := build/seq/route/results/sky130hd/ldo_seq/base
+SEQ_GDS := $(ROUTED)/6_final.gds
+DRAWN := ldo_ea ldo_buf ldo_bias ldo_pass ldo_cout ldo_div ldo_softstart ldo_clamp ldo_pgcomp ldo_ls
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all deps netlists seq flow layout model core-plot plots test check wake crossings plates junctions clean
+.PHONY: all deps netlists seq flow layout macro-schematic model macro-plot plots test check wake crossings plates junctions clean
 
 all: deps netlists seq layout model wake
 
 # Python packages that the plots and tests import come from PyPI; the EDA
 # tools and the kit must already be on the machine.
-TOOLS := ngspice xschem magic netgen openvaf yosys iverilog vvp klayout signoff patch
+TOOLS := ngspice xschem magic netgen openvaf yosys iverilog vvp klayout openroad signoff patch
 PACKAGES := matplotlib pytest
 
 deps: build/deps.stamp
@@ -42,11 +44,21 @@ build/xschem/%.spice: xschem/%.sch
 
 seq: $(SEQ)
 
-# Each script draws its cell in Magic and writes CELL.gds in build/layout.
-layout: $(LAYOUTS)
+# Each script draws its cell in Magic and writes CELL.gds in build/layout;
+# the macro's script places them and the routed sequencer and writes its LEF.
+MACRO := build/layout/ldo_top.gds
+
+layout: $(LAYOUTS) $(MACRO)
+
+$(MACRO): layout/ldo_top.tcl $(LAYOUTS) $(SEQ_GDS)
+	@rm -f $@ build/layout/ldo_top.lef
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >ldo_top.log 2>&1
+	@test -s $@ && test -s build/layout/ldo_top.lef || { echo "magic wrote no macro (see $(@D)/ldo_top.log)"; exit 1; }
+	@grep '^ldo_top:' $(@D)/ldo_top.log
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/$*.log)"; exit 1; }
 
@@ -57,14 +69,19 @@ build/model/ldo_model.osdi: model/ldo_model.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# The flow's synthesis step alone, so that the benches simulate the netlist
-# that is placed and routed. It has a work folder of its own because the
-# seq_flow bench may be running the whole flow in build/flow.
-build/seq/ldo_seq.v: rtl/ldo_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.sh)
-	rm -rf build/seq/flow
-	@mkdir -p $(@D)
-	FLOW_WORK=build/seq/flow bash flow/run.sh synth >build/seq/synth.log 2>&1 || { echo "flow synthesis failed (see build/seq/synth.log)"; exit 1; }
-	cp build/seq/flow/results/sky130hd/ldo_seq/base/1_2_yosys.v $@
+# ldo_seq placed and routed by the stock OpenROAD flow in a work folder of its
+# own, because the seq_flow bench runs the whole flow again in build/flow. The
+# benches simulate, and the macro's LVS matches, the routed netlist with its
+# clock and port buffers and its tap and fill cells.
+$(SEQ_GDS): rtl/ldo_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+	rm -rf build/seq/route
+	@mkdir -p build/seq
+	FLOW_WORK=build/seq/route bash flow/run.sh >build/seq/route.log 2>&1 || { echo "flow failed (see build/seq/route.log)"; exit 1; }
+	@test -s $@ || { echo "the flow wrote no $@"; exit 1; }
+
+build/seq/ldo_seq.v: $(SEQ_GDS) flow/final_netlist.tcl
+	SEQ_ODB=$(ROUTED)/6_final.odb SEQ_VERILOG=$@ openroad -no_init -exit flow/final_netlist.tcl >build/seq/netlist.log 2>&1 || { echo "openroad wrote no netlist (see build/seq/netlist.log)"; exit 1; }
+	@test -s $@ || { echo "openroad wrote no $@"; exit 1; }
 
 # ldo_seq placed and routed by the stock OpenROAD flow in build/flow
 flow:
@@ -72,6 +89,20 @@ flow:
 
 $(SEQ): build/seq/ldo_seq.v scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py build/seq/ldo_seq.v -o $@
+
+# The macro's LVS reference: ldo_top with every leaf and the routed sequencer,
+# without the estimated wire loads (cw_*), which the drawn top level replaces
+MACRO_SCHEMATIC := build/macro/ldo_top.spice
+
+macro-schematic: $(MACRO_SCHEMATIC)
+
+$(MACRO_SCHEMATIC): spice/ldo_top.spice $(NETLISTS) $(SEQ)
+	@mkdir -p $(@D)
+	{ echo "* ldo_top without its wire loads, with its leaves and the routed ldo_seq; written by make"; \
+	  for netlist in $(NETLISTS); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$netlist; done; \
+	  cat $(SEQ); \
+	  grep -v -e '^\.include' -e '^cw_' spice/ldo_top.spice; } >$@
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -81,9 +112,9 @@ wake: deps netlists seq
 	signoff sim signoff/ldo.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff build/plots/wake.png
 
-# picture of the drawn core for the docs; PYTHON_EXE must have the klayout module
-core-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/core_layout.png
+# picture of the macro for the docs; PYTHON_EXE must have the klayout module
+macro-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(MACRO) doc/macro_layout.png
 
 # datasheet curves and the record from the last `signoff run signoff/ldo.toml`
 plots: deps

@@ -290,17 +290,23 @@ rect m1 [expr {$x - 0.9}] [expr {$yseg(0) - 0.45}] [expr {$x + 0.9}] [expr {$bus
 set last [expr {$rseg - 1}]
 rect m1 -3.5 [expr {$yseg($last) - 0.45}] [expr {$x + 0.9}] [expr {$yseg($last) + 0.45}]
 
-# ports
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
+# ports, each carried out to the cell's edge for the macro's wiring
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
 }
-pin VDD metal1 30.0 13.15
-pin VSS metal1 30.0 -15.35
-pin VBP metal1 10.0 $bus(VBP)
-pin PD_HV metal2 58.5 -4.3
-pin PDB_HV metal3 53.2 3.0
+via 30.0 13.15
+rect m2 29.0 13.0 31.0 15.935
+via 10.0 $bus(VBP)
+rect m2 9.8 [expr {$bus(VBP) - 0.16}] 10.2 15.935
+rect m2 58.5 -4.45 63.935 -4.15
+rect m3 53.03 $ypdbtop 53.37 15.935
+pin VDD metal2 29.0 14.935 31.0 15.935
+pin VSS metal1 20.0 -15.935 40.0 -15.335
+pin VBP metal2 9.8 14.935 10.2 15.935
+pin PD_HV metal2 62.935 -4.45 63.935 -4.15
+pin PDB_HV metal3 53.03 14.935 53.37 15.935
 
 select top cell
 writeall force $cell

@@ -127,12 +127,18 @@ frame m1 [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1
 rect m2 [expr {$xf - 1.8}] [expr {$yf - 9.6}] [expr {$x2 + 1.0}] [expr {$yf - 0.4}]
 via via1 m1 m2 [expr {$x2 - 0.4}] [expr {$yf - 9.5}] [expr {$x2 + 0.9}] [expr {$yf - 0.5}]
 
-# Ports
-pin VDD m3 -15.2 26.0 -13.6 31.5
+# Ports, each carried up to the top edge for the macro's wiring
+set edge [expr {$y2 + 1.0}]
+rect m3 -15.2 26.0 -13.6 $edge
+rect m4 -7.6 24.2 -6.4 $edge
+rect m2 [expr {$xf - 0.3}] 35.5 [expr {$xf + 0.3}] $edge
+via via2 m2 m3 23.5 [expr {$yf + 8.0}] 24.1 [expr {$yf + 9.0}]
+rect m3 23.4 [expr {$yf + 7.9}] 24.2 $edge
+pin VDD m3 -15.2 [expr {$edge - 1.0}] -13.6 $edge
 pin VSS m1 [expr {$x2 - 0.5}] 0 [expr {$x2 + 1.0}] 10
-pin VBP m4 -10.0 24.2 -4.0 25.4
-pin EA_OUT m2 [expr {$xf - 0.3}] 35.5 [expr {$xf + 0.3}] 36.0
-pin GATE m2 22.6 [expr {$yf + 0.4}] 25.0 [expr {$yf + 9.6}]
+pin VBP m4 -7.6 [expr {$edge - 1.0}] -6.4 $edge
+pin EA_OUT m2 [expr {$xf - 0.3}] [expr {$edge - 1.0}] [expr {$xf + 0.3}] $edge
+pin GATE m3 23.4 [expr {$edge - 1.0}] 24.2 $edge
 
 # Magic's own check, for the log
 drc on

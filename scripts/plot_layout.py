@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the built GDS of the drawn cells side by side into doc/core_layout.png."""
+"""Draw the built macro, ldo_top.gds, with each block's name, into a PNG."""
 
 import os
 import sys
@@ -8,47 +8,41 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["ldo_ea", "ldo_buf", "ldo_bias", "ldo_pass", "ldo_cout"]
-GAP_UM = 10.0
 LABEL_LAYER = (255, 0)
+NAMES = {
+    "ldo_seq": "ldo_seq (routed)",
+}
 
 
-def main(build, target):
-    sources = [(name, Path(build) / f"{name}.gds") for name in CELLS]
-    missing = [name for name, path in sources if not path.exists()]
-    if missing:
-        sys.exit(f"no GDS of {', '.join(missing)} in {build}: run make layout first")
+def main(gds, target):
+    if not Path(gds).exists():
+        sys.exit(f"no {gds}: run make layout first")
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell("ldo_top")
+    if top is None:
+        sys.exit(f"{gds} has no cell ldo_top")
 
-    # gather the cells into one layout, left to right on a common bottom edge
-    core = db.Layout()
-    core.dbu = 0.001
-    top = core.create_cell("core")
-    label = core.layer(*LABEL_LAYER)
-    x = 0.0
-    height = 0.0
-    for name, path in sources:
-        block = db.Layout()
-        block.read(str(path))
-        cell = core.create_cell(name)
-        cell.copy_tree(block.cell(name) or block.top_cell())
-        box = cell.dbbox()
-        height = max(height, box.height())
-        shift = db.DCplxTrans(1, 0, False, x - box.left, -box.bottom)
-        top.insert(db.DCellInstArray(cell.cell_index(), shift))
-        text = db.DText(name, db.DTrans(db.DVector(x + box.width() / 2, box.height() + 3)))
-        text.halign = db.HAlign.HAlignCenter
-        text.size = 6
-        top.shapes(label).insert(text)
-        x += box.width() + GAP_UM
-
-    # port labels would print at full size over the drawing
-    for layer in core.layer_indexes():
-        if core.get_info(layer).layer == LABEL_LAYER[0]:
-            continue
-        for each in core.each_cell():
+    # port labels and the standard cells' own text would print over the drawing
+    for layer in layout.layer_indexes():
+        for each in layout.each_cell():
             shapes = each.shapes(layer)
             for text in list(shapes.each(db.Shapes.STexts)):
                 shapes.erase(text)
+
+    label = layout.layer(*LABEL_LAYER)
+    placed = 0
+    for instance in top.each_inst():
+        name = instance.cell.name
+        box = instance.dbbox()
+        text = db.DText(NAMES.get(name, name), db.DTrans(box.center()))
+        text.halign = db.HAlign.HAlignCenter
+        text.valign = db.VAlign.VAlignCenter
+        text.size = 6
+        top.shapes(label).insert(text)
+        placed += 1
+    if not placed:
+        sys.exit(f"ldo_top in {gds} places no blocks")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -57,20 +51,21 @@ def main(build, target):
     view.set_config("default-text-size", "6")
     view.set_config("text-color", "#000000")
     view.set_config("apply-text-trans", "true")
-    view.show_layout(core, True)
+    view.show_layout(layout, True)
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if properties.exists():
         view.load_layer_props(str(properties))
         view.add_missing_layers()
     view.max_hier()
-    view.zoom_box(db.DBox(-GAP_UM / 2, -GAP_UM / 2, x - GAP_UM / 2, height + 12))
+    box = top.dbbox()
+    view.zoom_box(box.enlarged(3.0, 3.0))
 
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    width = 400 * len(sources)
-    view.save_image(str(target), width, 400)
-    print(f"wrote {target} ({', '.join(name for name, _ in sources)})")
+    width = 1200
+    view.save_image(str(target), width, int(width * box.height() / box.width()))
+    print(f"wrote {target} ({placed} blocks, {box.width():.1f} x {box.height():.1f} um)")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout",
-         sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ldo_top.gds",
+         sys.argv[2] if len(sys.argv) > 2 else "doc/macro_layout.png")

@@ -23,21 +23,24 @@ xclamp PD_HV GATE EA_OUT OUT VSS ldo_clamp
 * power-good
 xpg VDDL VSS CLK PGTAP VREF PGOOD ldo_pgcomp
 
-* estimated wire loads between the blocks
-cw_ea EA_OUT VSS 30f
-cw_fb FB VSS 20f
-cw_fbea FB_EA VSS 20f
-cw_pgtap PGTAP VSS 30f
-cw_vbp VBP VSS 60f
-cw_vref VREF VSS 40f
+* Wire loads between the blocks, the routing's share of each net in the
+* macro's capacitance extraction (macro net less its leaves' ports). They are
+* named cw_ so that the macro's LVS reference can leave them out.
+cw_gate GATE VSS 15f
+cw_ea EA_OUT VSS 13f
+cw_fb FB VSS 9f
+cw_fbea FB_EA VSS 8f
+cw_pgtap PGTAP VSS 3f
+cw_vbp VBP VSS 45f
+cw_vref VREF VSS 50f
 cw_ramp RAMP VSS 20f
-cw_pdhv PD_HV VSS 40f
-cw_pdbhv PDB_HV VSS 30f
+cw_pdhv PD_HV VSS 37f
+cw_pdbhv PDB_HV VSS 9f
 .ends ldo_core
 
 .subckt ldo_top VDD VSS VDDL VREF OUT PD CLK RESET_N READY PGOOD
 xcore VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB ldo_core
 xseq VDDL VSS CLK RESET_N PD PGOOD READY ldo_seq
-cw_pgood PGOOD VSS 20f
-cw_ready READY VSS 20f
+cw_pgood PGOOD VSS 49f
+cw_ready READY VSS 4f
 .ends ldo_top

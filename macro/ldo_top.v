@@ -1,0 +1,17 @@
+// bedrock-rail hard macro: black box for a chip's gate netlist
+(* blackbox *)
+module ldo_top (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+    inout VDDL,
+`endif
+    input VREF,
+    output OUT,
+    input PD,
+    input CLK,
+    input RESET_N,
+    output READY,
+    output PGOOD
+);
+endmodule
