@@ -16,9 +16,11 @@ DIVIDER = "xdut.xcore.xdiv."
 
 # Contributors that ngspice reports as nan, each with the reason that it
 # cannot reach OUT. The kit gives a fully-on nfet_g5v0d10v5 negative thermal
-# noise, and ngspice leaves such a device out of its total.
+# noise, and ngspice leaves such a device out of its total. The drawn level
+# shifter's extraction numbers its output NMOS (XM12, drain PD_HV, gate
+# PDB_HV) as X5.
 SILENT = {
-    "m.xdut.xcore.xls.xm12.": "the level shifter's output NMOS, fully on with PD low; it "
+    "m.xdut.xcore.xls.x5.": "the level shifter's output NMOS, fully on with PD low; it "
                               "drives PD_HV, which only holds the clamps and the soft-start "
                               "reset off",
 }

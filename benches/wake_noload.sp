@@ -2,6 +2,9 @@
 .include ../spice/ldo_top.spice
 .param vdd=3.3 vddl=1.8
 
+* KLU solves this circuit about a sixth faster than the default solver
+.options klu
+
 VSUP vsup 0 {vdd}
 RSUP vsup VDD 1
 VLOGIC VDDL 0 {vddl}

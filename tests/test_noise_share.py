@@ -38,14 +38,14 @@ def test_nan_value_fails():
 
 
 def test_named_silent_device_is_reported():
-    text = "onoise_total.m.xdut.xcore.xls.xm12.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
+    text = "onoise_total.m.xdut.xcore.xls.x5.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
     named = noise_share.left_out(text)
-    assert list(named) == ["m.xdut.xcore.xls.xm12"]
-    assert "level shifter" in named["m.xdut.xcore.xls.xm12"]
+    assert list(named) == ["m.xdut.xcore.xls.x5"]
+    assert "level shifter" in named["m.xdut.xcore.xls.x5"]
 
 
 def test_unnamed_nan_contributor_fails():
-    text = ("onoise_total.m.xdut.xcore.xls.xm12.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
+    text = ("onoise_total.m.xdut.xcore.xls.x5.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
             "onoise_total.m.xdut.xcore.xea.xm2.msky130_fd_pr__pfet_g5v0d10v5.id = nan\n")
     with pytest.raises(ValueError, match="xea.xm2"):
         noise_share.left_out(text)
