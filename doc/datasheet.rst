@@ -10,15 +10,14 @@ isolated p-well tied to OUT. A radio power controller switches the macro off
 between bursts with PD, and a small sequencer raises READY once power-good
 has held for 16 cycles of the 32 MHz clock.
 
-.. image:: core_layout.png
-   :alt: The drawn cells: ldo_ea, ldo_buf, ldo_bias, ldo_pass and ldo_cout
+.. image:: macro_layout.png
+   :alt: The macro: every drawn cell and the routed sequencer
 
-The error amplifier, the follower, the bias reference, the pass device and
-the output capacitor (ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout) are
-drawn, extracted and simulated inside the schematic top level. The divider,
-the soft start, the clamps, the level shifter, the power-good comparator and
-the sequencer are simulated from their schematics (the sequencer as its gate
-netlist on the kit's transistors).
+Every analog cell is drawn, and the macro (316.7 by 261.4 um) is assembled
+from them and the sequencer's routed layout, with every pin on its bottom
+edge. The whole-circuit benches simulate every cell's extracted netlist
+inside the hand-written top level, with the routed sequencer's own netlist
+on the kit's transistors.
 
 Ports
 -----
@@ -88,7 +87,7 @@ Electrical characteristics
 
 Every figure is from ``signoff run signoff/ldo.toml`` on 2026-12-25 (the
 sign-off run of the release's CI), read from its ``spec/values.csv`` and
-bench logs. "Extracted" marks a run with the five drawn cells extracted,
+bench logs. "Extracted" marks a run with all ten drawn cells extracted,
 "model" a run of the fitted Verilog-A model. The output voltage is over 10
 fixed-seed mismatch samples at each corner.
 
@@ -104,15 +103,15 @@ fixed-seed mismatch samples at each corner.
      - Source
    * - Output voltage, 0 to 8 mA
      - 1.455 to 1.545 V
-     - 1.4971 to 1.5009 V
-     - 1.4971 to 1.5008 V
-     - 1.4971 to 1.5011 V
+     - 1.4958 to 1.5030 V
+     - 1.4959 to 1.5030 V
+     - 1.4958 to 1.5031 V
      - extracted, ``dc``
    * - PSRR at 1 MHz, 8 mA
      - at least 20 dB
-     - 30.9 dB
-     - 29.8 dB
-     - 32.0 dB
+     - 31.1 dB
+     - 30.1 dB
+     - 32.3 dB
      - extracted, ``psrr``
    * - PSRR at 10 kHz, 8 mA (stretch)
      - at least 50 dB
@@ -128,39 +127,39 @@ fixed-seed mismatch samples at each corner.
      - extracted, ``step``
    * - Overshoot on release, 8 to 0.5 mA in 100 ns
      - none
-     - 125.0 mV
-     - 112.8 mV
-     - 127.3 mV
+     - 124.8 mV
+     - 112.7 mV
+     - 127.1 mV
      - extracted, ``step``
    * - READY after PD release, 8 mA
      - at most 10 us
-     - 3.79 us
-     - 5.29 us
-     - 2.70 us
+     - 3.89 us
+     - 5.39 us
+     - 2.79 us
      - extracted, whole circuit, ``wake``
    * - OUT within 2 % after PD release, 8 mA
      - at most 10 us
-     - 3.34 us
-     - 4.88 us
-     - 2.23 us
+     - 3.43 us
+     - 4.99 us
+     - 2.29 us
      - extracted, whole circuit, ``wake``
    * - Peak of OUT in a no-load wake
      - at most 1.60 V
      - 1.5000 V
      - 1.4999 V
-     - 1.5006 V
+     - 1.5005 V
      - extracted, whole circuit, ``wake_noload``
    * - OUT when READY rises, 8 mA / no load
      - at least 1.47 V (project)
-     - 1.4990 / 1.4999 V
-     - 1.4977 / 1.4983 V
-     - 1.4993 / 1.5005 V
+     - 1.4989 / 1.4998 V
+     - 1.4970 / 1.4982 V
+     - 1.4992 / 1.5005 V
      - extracted, whole circuit, ``wake``, ``wake_noload``
    * - VREF pin's largest move during a wake, 8 mA / no load
      - at most 5 mV (project)
-     - 2.57 / 3.03 mV
-     - 2.08 / 2.42 mV
-     - 2.99 / 4.03 mV
+     - 2.55 / 2.99 mV
+     - 2.00 / 2.46 mV
+     - 3.00 / 4.01 mV
      - extracted, whole circuit, ``wake``, ``wake_noload``
    * - Quiescent current, no load
      - at most 120 uA (tt)
@@ -176,21 +175,21 @@ fixed-seed mismatch samples at each corner.
      - extracted, ``pd``
    * - Phase margin at 0 / 0.5 / 8 mA
      - at least 45 deg
-     - 57.8 / 73.6 / 75.8 deg
-     - 65.1 / 77.3 / 78.7 deg
-     - 51.4 / 69.7 / 72.9 deg
+     - 57.5 / 73.4 / 75.6 deg
+     - 64.8 / 77.1 / 78.6 deg
+     - 51.0 / 69.5 / 72.7 deg
      - extracted, ``loop``
    * - Gain margin at 0 / 0.5 / 8 mA
      - at least 10 dB
-     - 18.2 / 25.6 / 29.6 dB
-     - 18.7 / 26.7 / 31.4 dB
-     - 17.0 / 24.4 / 28.2 dB
+     - 17.2 / 25.7 / 29.7 dB
+     - 18.7 / 26.8 / 31.1 dB
+     - 17.0 / 24.5 / 28.3 dB
      - extracted, ``loop``
    * - Crossover at 0 / 0.5 / 8 mA
      -
-     - 2.46 / 2.65 / 2.65 MHz
-     - 2.00 / 2.09 / 2.09 MHz
-     - 3.04 / 3.36 / 3.37 MHz
+     - 2.47 / 2.66 / 2.66 MHz
+     - 2.01 / 2.10 / 2.10 MHz
+     - 3.05 / 3.38 / 3.38 MHz
      - extracted, ``loop``
    * - Output noise, 100 Hz to 1 MHz, 8 mA (stretch)
      - at most 60 uVrms
@@ -212,15 +211,15 @@ fixed-seed mismatch samples at each corner.
      - extracted, ``start``
    * - OUT at which PGOOD rises, 10 mismatch samples
      - 1.40 to 1.455 V
-     - 1.4156 to 1.4409 V
+     - 1.4194 to 1.4410 V
      -
      -
      - extracted, ``pgthresh``
    * - Model PSRR at 1 MHz against the transistors
      - within 3 dB
-     - 1.39 dB
-     - 0.70 dB
-     - 1.98 dB
+     - 1.48 dB
+     - 0.78 dB
+     - 2.08 dB
      - model and extracted, ``model``
 
 Output noise is a .noise estimate. The comparator is clocked and ngspice has
@@ -235,10 +234,11 @@ Dropout is taken at the VDD pin, 8 mV under the bench's source across its
 1 ohm, as the lowest supply that holds OUT within 1 % of its value at the
 corner's supply. It is set by the pull-up's headroom over GATE, which sits a
 Vgs above OUT, so it is largest at ss_cold, where Vgs at 8 mA is 1.02 V.
-The pass device's metal drops about 1.5 mV on each side at 8 mA, which the
+The pass device's metal drops about 1.5 mV on each side at 8 mA, and the
+macro's straps 2.2 mV more between each pin and the pass device, which the
 capacitance-only extraction leaves out. The source side lies inside the
-loop, because the divider senses OUT past the pass device's pin, and the
-drain side adds to the dropout.
+loop, because the divider senses OUT at the OUT pin, and the drain side
+adds to the dropout.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ drain side adds to the dropout.
      - at most 4.5 mV over the range
      - 0.057 mV (0.17 mV/V)
      - 0.050 mV (0.15 mV/V)
-     - 0.082 mV (0.25 mV/V)
+     - 0.083 mV (0.25 mV/V)
      - extracted, ``linereg``
    * - Load regulation, 0 to 8 mA
      - at most 4.5 mV
@@ -299,23 +299,23 @@ pin of each block (superposition, one pin's source at a time) at tt:
    * - error amplifier (tail, and the pair's well)
      - -15.2 dB
    * - follower (pull-up and VBP bypass)
-     - -17.9 dB
+     - -17.8 dB
    * - bias reference
      - -20.7 dB
    * - the three together
-     - -34.3 dB
+     - -34.7 dB
    * - pass drain (drain conductance)
-     - -41.3 dB
+     - -41.4 dB
    * - pass gate-drain capacitance
      - -49.9 dB
    * - pass wells
      - -66.3 dB
    * - soft start
-     - -60.3 dB
+     - -59.6 dB
    * - level shifter
      - -87.3 dB
    * - all paths
-     - -30.9 dB
+     - -31.1 dB
 
 The three core paths nearly cancel, because VBP follows VDD through its
 4 pF bypass and the tail and pull-up see only what VBP misses. The pair's
@@ -388,25 +388,25 @@ parameter comes from a PSRR or loop run of the whole regulator.
      - Model ff_hot
      - Transistors ff_hot
    * - PSRR at 1 MHz
+     - 32.6 dB
+     - 31.1 dB
+     - 30.8 dB
+     - 30.1 dB
+     - 34.3 dB
      - 32.3 dB
-     - 30.9 dB
-     - 30.5 dB
-     - 29.8 dB
-     - 34.0 dB
-     - 32.0 dB
    * - PSRR at 10 kHz
-     - 52.8 dB
+     - 52.9 dB
      - 71.9 dB
      - 48.8 dB
      - 71.1 dB
-     - 60.8 dB
+     - 61.1 dB
      - 70.8 dB
    * - PSRR at 10 MHz
-     - 14.9 dB
+     - 15.0 dB
      - 15.6 dB
-     - 13.9 dB
+     - 14.1 dB
      - 15.1 dB
-     - 15.7 dB
+     - 15.9 dB
      - 15.9 dB
    * - OUT at 8 mA
      - 1.4934 V
@@ -416,24 +416,24 @@ parameter comes from a PSRR or loop run of the whole regulator.
      - 1.4911 V
      - 1.4989 V
    * - Undershoot
-     - 115.9 mV
+     - 116.0 mV
      - 86.9 mV
      - 102.1 mV
      - 76.6 mV
-     - 122.6 mV
+     - 122.7 mV
      - 91.9 mV
    * - Phase margin, no load (the worst load)
-     - 57.0 deg
-     - 57.8 deg
+     - 56.5 deg
+     - 57.5 deg
+     - 64.4 deg
      - 64.8 deg
-     - 65.1 deg
-     - 50.1 deg
-     - 51.4 deg
+     - 49.6 deg
+     - 51.0 deg
 
-The model's phase margin is within 1.3 degrees of the transistors' (project
+The model's phase margin is within 1.5 degrees of the transistors' (project
 row, 3 degrees), and with the output MIM array at ten times its count (the
-planted model fault) it falls to 39.3, 46.5 and 34.0 degrees against the
-transistors' 39.6, 47.1 and 34.1. The model holds for small signals near
+planted model fault) it falls to 33.7 degrees at ff_hot, under the project
+row's 45 degrees. The model holds for small signals near
 1 MHz, for the loop and for the output voltage. It overstates the undershoot
 by 25 to 31 mV and reads 10 to 22 dB low at 10 kHz, so it is not a source
 for either figure. Its supply currents are fitted at 1 MHz and taken as a
@@ -454,16 +454,17 @@ current from VDD through the same 1 ohm, one triangular pulse of 5 to 40 mA
 a cycle, in bursts of 10 to 25 us. The radio's power controller asserts PD
 for 3 to 6 us between bursts and releases it 8 us ahead of the next, and the
 sequencer's RTL runs in the same ngspice run through d_cosim with Icarus, so
-READY comes from the real logic. OUT's ripple during bursts is 29.6 mV peak
-to peak, its lowest value while READY is high and PD low 1.4735 V, and READY
-rises 2.34 to 2.37 us after each of the six PD releases.
+READY comes from the real logic. OUT's ripple during bursts is 28.5 mV peak
+to peak, its lowest value while READY is high and PD low 1.4742 V, and READY
+rises 2.43 to 2.45 us after each of the six PD releases.
 
 Drawn cells
 -----------
 
 Each drawn cell is judged alone in ``signoff run signoff/ldo_analog.toml``
 (2026-12-25): zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, an LVS match, and one row on its extracted netlist.
+rules, an LVS match, and one row on its extracted netlist. Rows with
+mismatch samples run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -485,9 +486,9 @@ rules, an LVS match, and one row on its extracted netlist.
    * - ldo_buf
      - GATE slew, rising
      - at least 2.2 V/us
-     - 34.3 V/us
+     - 34.2 V/us
      - 22.9 V/us
-     - 49.2 V/us
+     - 49.1 V/us
      - 3863 um2
    * - ldo_bias
      - current of one bias unit
@@ -510,21 +511,76 @@ rules, an LVS match, and one row on its extracted netlist.
      - 5.92 pF
      - 4.71 pF
      - 3523 um2
+   * - ldo_div
+     - FB / PG ratio, 10 mismatch samples
+     - 0.7984 to 0.8016 / 0.8404 to 0.8438
+     - 0.79987 to 0.80059 / 0.84194 to 0.84275
+     -
+     -
+     - 12210 um2
+   * - ldo_pgcomp
+     - input offset at 32 MHz, 10 mismatch samples
+     - -19.5 to 24 mV
+     - -8.3 to 12.5 mV
+     -
+     -
+     - 4249 um2
+   * - ldo_softstart
+     - ramp time to 1.2 V (10 mismatch samples at tt)
+     - 1.2 to 4.0 us
+     - 1.90 us (1.75 to 2.18 us)
+     - 2.00 us
+     - 1.68 us
+     - 1840 um2
+   * - ldo_clamp
+     - OUT discharge resistance / GATE with 40 uA in
+     - 600 to 2000 ohm / at most 300 mV
+     - 1004 ohm / 226 mV
+     - 1045 ohm / 208 mV
+     - 947 ohm / 234 mV
+     - 161 um2
+   * - ldo_ls
+     - PD to PD_HV delay at VDDL 1.62 V (10 mismatch samples at tt)
+     - at most 5 ns
+     - 3.32 ns (3.30 to 3.36 ns)
+     - 3.53 ns
+     - 3.06 ns
+     - 483 um2
 
-ldo_cout's figure and the compensation and bypass MIMs' extraction include
-the metal4-over-metal3 overlap inside each MIM, which Magic counts on top of
-the MIM device (203.6 fF in ldo_cout, 110.3 fF in ldo_ea, 157.0 fF in
-ldo_buf). Without it the no-load phase margin at ff_hot is 50.3 degrees
-instead of 51.4 and PSRR at 1 MHz at ss_cold 29.9 dB on both
-(``make plates``, 2026-12-25).
+Every MIM's extraction includes the metal4-over-metal3 overlap inside its
+plates, which Magic counts on top of the MIM device (203.6 fF in ldo_cout,
+110.3 fF in ldo_ea, 157.0 fF in ldo_buf, about 400 fF across the divider's
+feed-forward MIM, 128 fF in the soft start and 39 fF in each of the
+comparator's two filter MIMs, about 4 % of each). Without it the no-load
+phase margin at ff_hot is 50.3 degrees instead of 51.4 and PSRR at 1 MHz at
+ss_cold 29.9 dB on both (``make plates``, run before the last five cells
+were drawn), and the soft start's ramp would be about 4 % shorter. Each
+MIM is sized on its real capacitance: the divider's four 35 um units give
+9.87 pF at tt, the soft start's two 28 um units 3.18 pF and the
+comparator's 22 um units 0.98 pF each.
+
+The macro
+---------
+
+``signoff run signoff/ldo_macro.toml`` judges the assembled macro
+(2026-12-25): DRC in both decks, LVS against ldo_top with every leaf and the
+routed sequencer's own netlist (its tap and fill cells included, the wire
+loads left out), the LEF abstract, and OUT on the extracted macro at 0 and
+8 mA: 1.4990 to 1.4999 V at tt, 1.4992 to 1.4998 V at ss_cold and 1.4989 to
+1.5001 V at ff_hot (limit 1.455 to 1.545 V). The macro is 316.7 by
+261.4 um (82,780 um2, aspect 1.21), with every pin on its bottom edge. The
+cells fill 46 % of it; the channels between the rows were kept wide for this
+first assembly, and the right ends of the rows are empty.
 
 Sequencer
 ---------
 
-ldo_seq goes through the kit's stock OpenROAD flow on sky130hd (27 cells on
-a 50 by 50 um die, 32 MHz clock). The whole-circuit benches run the gate
-netlist of the same synthesis on the kit's transistors. The ``seq_flow``
-bench times each Liberty corner alone on the routed design with 5 % derate.
+ldo_seq goes through the kit's stock OpenROAD flow on sky130hd (a 50 by
+50 um die, 32 MHz clock). The clock pin drives the eight flops with no tree,
+READY leaves through a buf_2, and two dlygate4sd3_1 add hold delay on PD
+and on the flops' clear. The whole-circuit benches and the macro's LVS use the routed block's
+own netlist, tap and fill cells included. The ``seq_flow`` bench times each
+Liberty corner alone on the routed design with 5 % derate.
 
 .. list-table::
    :header-rows: 1
@@ -535,11 +591,11 @@ bench times each Liberty corner alone on the routed design with 5 % derate.
      - fast (ff, 1.95 V, 100 C)
    * - Setup slack
      - at least 0 ns
-     - 21.43 ns
-     - 22.54 ns
+     - 20.43 ns
+     - 22.10 ns
    * - Hold slack
      - at least 0 ns
-     - 0.51 ns
+     - 0.68 ns
      - 0.18 ns
    * - Routing DRC and antenna violations
      - 0

@@ -325,6 +325,94 @@ Output capacitor kept at four units
    plates, of which 221 fF is the in-plate overlap (203.6 fF area, 17.7 fF
    edge), so the array reads 5.30 pF in ``cout_cap`` at tt.
 
+Hard macro
+----------
+
+Ports inside the older cells
+   ldo_bias carried its ports as point labels on metal1 inside the cell,
+   and ldo_buf had VDD, VBP and GATE inside its guard ring, so the macro
+   could not reach them with straight wires. Both scripts now carry every
+   port out to the cell's edge. The first try ran ldo_bias's PDB_HV out to
+   the right on metal3 and shorted it to DETB's metal3 riser (LVS of
+   ldo_bias); it now leaves at the top.
+
+A stale cell after a failed script
+   When a layout script stopped with a Tcl error, make kept the previous
+   GDS and went on, so a broken script could pass unnoticed. The rule now
+   deletes the target before Magic runs.
+
+Wires beside the sequencer's pins
+   The routed block's GDS carries its die area (50 um square) as a fixed
+   bounding box, while its drawn box starts at the core, 5.52 um in. The
+   first assembly placed the block by one and measured its pins by the
+   other, so every wire to the sequencer landed 5.5 um to the left of its
+   pin (LVS of ldo_top: VDDL, PD and CLK open). The script now takes the
+   fixed box wherever a cell has one.
+
+Risers short of their vias
+   A metal3 riser drawn from a port's edge started half its width above
+   that edge, and the via under it ended 0.26 um below it, which left
+   0.01 um between them (LVS of ldo_top: the bias reference's VDD and VBP
+   open). Risers from a via now start at the via. In the same run the VREF
+   track in channel B stopped at the amplifier's tap instead of at its
+   riser from channel A, which left the VREF pin on neither input.
+
+A delay buffer that fails Magic's full rules
+   The flow's own GDS of sky130_fd_sc_hd__clkdlybuf4s15_1, which the flow
+   had used as port buffers, gave eight licon.8a errors in Magic's full
+   rules on the macro (the kit's library GDS of the same cell is clean in
+   the same rules). The flow no longer uses that cell.
+
+LEF at twice the macro's size
+   The first assembly set the macro's fixed bounding box from the numbers
+   that ``box values`` reports, and Magic took them at half that scale, so
+   the LEF said 633.4 by 522.8 um. The substrate ring is now the outline,
+   and the LEF takes its size from the drawing (316.7 by 261.4 um).
+
+Whole-circuit transients twice as long
+   With every cell drawn and the routed sequencer in place, the ``wake``
+   bench took 24 to 25 min a corner and the rows 1789 s, against 688 to
+   809 s before, which no longer fitted the CI budget. A 2.5 us slice of
+   ``wake`` at tt, timed once for each change on the same machine, showed
+   where the time went: the sequencer's clock tree (three clkbuf_8 with
+   fast edges on every cycle) cost about 45 %, the extracted comparator
+   14 %, and the port buffers a few percent. Eight flops need no tree, so
+   the flow's post-CTS step now removes the buffers and the clock pin
+   drives the flops (remove_buffers takes out the port buffers as well, so
+   READY gets its output buffer, a buf_2, back; two dlygate4sd3_1 keep the
+   hold slack at 0.18 ns). The clocked benches and ``dropout`` use KLU,
+   which was a sixth faster on the same slice, and ``dropout`` steps the
+   supply by 5 mV instead of 2 mV and interpolates the crossing. The slice
+   took 147 s before and 63 s after.
+
+FB sensed at the OUT pin
+   The divider's top is joined to OUT only at the OUT pin, by a wire of its
+   own round the left side of the macro, so the drop along the output strap
+   is inside the loop. The divider's 68 uA flows in that wire (1.4 um of
+   metal2 along the bottom and 1 um of metal3 up the side, about 19 ohm),
+   which puts OUT about 1.3 mV above the divider's top. The first wire was
+   0.4 and 0.5 um wide and would have cost 3.3 mV.
+
+Supply and output straps
+   VDD and OUT each run on an 8 um metal4 strap from their pin up the side
+   of ldo_pass, joined to its drain and source buses over their whole
+   height through metal2 and fields of via2 and via3. The kit's technology
+   LEF rates metal4 at 6.8 mA per um (DC average), so 8 mA needs 1.2 um.
+   From the sheet resistance (0.047 ohm per square) the drop at 8 mA is
+   2.2 mV from the VDD pin to the far end of the drain bus and 2.2 mV from
+   the far end of the source bus to the OUT pin; with the 1.5 mV inside
+   ldo_pass, 3.7 mV lie between each pin and the farthest finger. The
+   source side is inside the loop, and the drain side adds to the dropout.
+
+One VSS pin
+   The ports table has one VSS, and the analog cells' guard rings and the
+   standard cells' taps share the substrate, so the two grounds are one net
+   in any case. They are joined at the VSS pin alone: the analog cells
+   return on a metal1 bus under row 1 and two metal5 stripes, the
+   sequencer on a metal2 wire of its own (1.6 um wide, about 18 ohm), so
+   the logic's switching current does not flow in the analog ground metal.
+   The macro's substrate ring is tied to VSS at the same pin.
+
 Model
 -----
 
@@ -446,4 +534,8 @@ Timing of the long transients
    timed once with ``signoff extract``), and the drawn cells' configuration
    runs in under 20 s. With the clocked ``wake_pulse``, the larger
    ``pgthresh`` and the three regulation benches, the whole ``.ci/run`` on a
-   clean clone took 852 to 979 s in three runs (rows 688 to 809 s).
+   clean clone took 852 to 979 s in three runs (rows 688 to 809 s). Extracting
+   the five cells drawn last took 1.3 to 2.1 s each and the whole macro
+   7.1 s (``signoff extract``, each timed once), and the macro's own
+   configuration (DRC in both decks, LVS, extraction, the ``macro_dc`` row
+   at three corners and its planted fault) runs in 32 s.

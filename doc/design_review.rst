@@ -303,21 +303,29 @@ and names what now covers it.
      - tests/test_noise_share.py; ``pgthresh``; planted fault
        pair_unit_crossed (LVS of ldo_ea)
    * - P3
-     - Drawing ldo_pass and ldo_cout would leave ideal capacitors in an LVS
-       reference and a model fault that patches a schematic only.
+     - Drawing the remaining cells would leave ideal capacitors in an LVS
+       reference and faults that patch a schematic only.
      - fault
      - ldo_pass lost its two ideal junction capacitors, and ``make
        junctions`` reruns psrr with the kit's full zero-bias junctions added
-       to the extraction. The output MIM fault is one slip of the unit count
-       in both the schematic and layout/ldo_cout.tcl, rebuilt by ``make
-       netlists layout``.
-     - ``make junctions`` (outside CI); planted fault cout_array_tenfold
-       (row model_pm); LVS of ldo_pass and ldo_cout
+       to the extraction. The output MIM fault and the comparator's swapped
+       inputs are each one slip in both the schematic and the cell's
+       script, rebuilt by ``make netlists layout``. The macro's LVS
+       reference is ldo_top with its leaves and the routed sequencer, and
+       make leaves out the wire loads (named cw\_), which the drawn top
+       level replaces. The whole-circuit benches keep them, sized from the
+       macro's extraction.
+     - ``make junctions`` (outside CI); planted faults cout_array_tenfold
+       (row model_pm), pg_inputs_swapped (row pg_low) and sense_on_fb (LVS
+       of ldo_top); LVS of every cell and of ldo_top in ``signoff run``
    * - P5
-     - About half of the CI time went to the planted faults, and
-       pg_inputs_swapped reran the whole-circuit no-load wake.
+     - About half of the CI time went to the planted faults, and a macro
+       configuration would add its DRC, LVS, extraction and row.
      - schedule
-     - pg_inputs_swapped now fails row pg_low of ``pgthresh`` (divider,
+     - pg_inputs_swapped fails row pg_low of ``pgthresh`` (divider,
        comparator, amplifier and bias only); cout_array_tenfold stays on
-       the ``model`` bench.
-     - CI wall time in the README
+       the ``model`` bench. The macro's row is an operating point
+       (``macro_dc``), and the macro's configuration was timed before it
+       went into CI. The routed sequencer's clock tree, which nearly
+       doubled the whole-circuit transients, was taken out.
+     - CI wall time in the README; timings in the design notes, Hard macro

@@ -24,30 +24,48 @@ bedrock-rail is a 1.5 V low-dropout regulator hard macro on SKY130 for the LNA o
 
 The soft start's ramp enters the error amplifier through a second input device beside the VREF device, so the lower of VREF and the ramp leads and the VREF pin drives only gates. The ramp rises from one bias unit into 3.2 pF and passes VREF about 1.9 us after the bias starts at tt, so READY, which waits 16 clocks after PGOOD, comes once OUT has settled.
 
+### Floorplan
+
+The macro is 316.7 by 261.4 um (82,780 um2, aspect 1.21). Every pin is on the bottom edge, in the order of the ports table. Three rows of cells stand over a bottom channel, with routing channels between the rows:
+
+```
+ +--------------------------------------------------------------------------+
+ | ldo_div (resistor string,            | ldo_pgcomp  | ldo_softstart      |
+ |  feed-forward MIM above it)          |             |                    |
+ |== channel B: VDD and VSS stripes (metal5), VBP, RAMP, VREF, FB, GATE ====|
+ | ldo_buf        | ldo_clamp | ldo_ea (pair, MIMs, mirror) | ldo_ls        |
+ |== channel A: VDD and VSS stripes, GATE, VBP, PD_HV, PDB_HV, PD, VDDL ====|
+ | ldo_pass  | ldo_cout     | ldo_bias        | ldo_seq (routed)           |
+ |== bottom: VSS bus, divider sense, VREF, VDDL, logic return, CLK, PGOOD ==|
+ +-VDD--VSS--VDDL--VREF-------OUT--------------PD--CLK--RESET_N--READY--PGOOD
+```
+
+VDD and OUT reach ldo_pass on 8 um metal4 straps at its two sides. The divider's top is joined to OUT at the OUT pin by a wire of its own up the left side, so the strap's drop is inside the loop. The analog cells and the sequencer return to the one VSS pin on separate metal, and a substrate ring runs round the whole macro.
+
 ## Results
 
-The error amplifier, the follower, the bias reference, the pass device and the output capacitor (ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout) are drawn. Their extracted netlists run inside the schematic top level, with the divider, the soft start, the clamps, the level shifter, the comparator and the sequencer still from their schematics. Every figure below is from `signoff run signoff/ldo.toml` in the CI run of 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "Drawn cells" marks a figure simulated with the five drawn cells extracted. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
+Every analog cell is drawn, and the macro is assembled from them and the sequencer's routed layout. The whole-circuit benches run every cell's extracted netlist inside the hand-written top level, with the sequencer as the routed block's own netlist (standard cells from the kit's SPICE models) and the wire loads between the blocks sized from the macro's extraction. Every figure below is from `signoff run signoff/ldo.toml` on 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "All drawn" marks a figure simulated with all ten cells extracted. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
 
 | Figure | Specification | tt | ss_cold | ff_hot | Netlist |
 | --- | --- | --- | --- | --- | --- |
-| Output voltage, 0 to 8 mA | 1.455 to 1.545 V | 1.4971 to 1.5009 V | 1.4971 to 1.5008 V | 1.4971 to 1.5011 V | drawn cells |
-| PSRR at 1 MHz, 8 mA | at least 20 dB | 30.9 dB | 29.8 dB | 32.0 dB | drawn cells |
-| PSRR at 10 kHz, 8 mA (stretch) | at least 50 dB | 71.9 dB | 71.1 dB | 70.8 dB | drawn cells |
-| Undershoot, 0.5 to 8 mA in 100 ns | at most 120 mV | 86.9 mV | 76.6 mV | 91.9 mV | drawn cells |
-| Overshoot on release, 8 to 0.5 mA in 100 ns | no row | 125.0 mV | 112.8 mV | 127.3 mV | drawn cells |
-| READY after PD release, 8 mA | at most 10 us | 3.79 us | 5.29 us | 2.70 us | drawn cells, whole circuit |
-| OUT within 2 % after PD release, 8 mA | at most 10 us | 3.34 us | 4.88 us | 2.23 us | drawn cells, whole circuit |
-| OUT after wake, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | drawn cells, whole circuit |
-| Quiescent current, no load | at most 120 uA (tt) | 109.1 uA | | | drawn cells |
-| Power-down current | at most 1 uA (ff_hot) | | | 0.095 uA | drawn cells |
-| Phase margin at 0 / 0.5 / 8 mA | at least 45 deg | 57.8 / 73.6 / 75.8 deg | 65.1 / 77.3 / 78.7 deg | 51.4 / 69.7 / 72.9 deg | drawn cells |
-| Gain margin at 0 / 0.5 / 8 mA | at least 10 dB | 18.2 / 25.6 / 29.6 dB | 18.7 / 26.7 / 31.4 dB | 17.0 / 24.4 / 28.2 dB | drawn cells |
-| Crossover at 0 / 0.5 / 8 mA | | 2.46 / 2.65 / 2.65 MHz | 2.00 / 2.09 / 2.09 MHz | 3.04 / 3.36 / 3.37 MHz | drawn cells |
-| Bias reference after a 10 us supply ramp | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | drawn cells |
-| Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 32.9 uVrms | 31.8 uVrms | 32.9 uVrms | drawn cells |
-| Model PSRR at 1 MHz against the transistors | within 3 dB | 1.39 dB | 0.70 dB | 1.98 dB | model and drawn cells |
+| Output voltage, 0 to 8 mA | 1.455 to 1.545 V | 1.4958 to 1.5030 V | 1.4959 to 1.5030 V | 1.4958 to 1.5031 V | all drawn |
+| PSRR at 1 MHz, 8 mA | at least 20 dB | 31.1 dB | 30.1 dB | 32.3 dB | all drawn |
+| PSRR at 10 kHz, 8 mA (stretch) | at least 50 dB | 71.9 dB | 71.1 dB | 70.8 dB | all drawn |
+| Undershoot, 0.5 to 8 mA in 100 ns | at most 120 mV | 86.9 mV | 76.6 mV | 91.9 mV | all drawn |
+| Overshoot on release, 8 to 0.5 mA in 100 ns | no row | 124.8 mV | 112.7 mV | 127.1 mV | all drawn |
+| READY after PD release, 8 mA | at most 10 us | 3.89 us | 5.39 us | 2.79 us | all drawn, whole circuit |
+| OUT within 2 % after PD release, 8 mA | at most 10 us | 3.43 us | 4.99 us | 2.29 us | all drawn, whole circuit |
+| OUT after wake, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | all drawn, whole circuit |
+| Quiescent current, no load | at most 120 uA (tt) | 109.1 uA | | | all drawn |
+| Power-down current | at most 1 uA (ff_hot) | | | 0.095 uA | all drawn |
+| Phase margin at 0 / 0.5 / 8 mA | at least 45 deg | 57.5 / 73.4 / 75.6 deg | 64.8 / 77.1 / 78.6 deg | 51.0 / 69.5 / 72.7 deg | all drawn |
+| Gain margin at 0 / 0.5 / 8 mA | at least 10 dB | 17.2 / 25.7 / 29.7 dB | 18.7 / 26.8 / 31.1 dB | 17.0 / 24.5 / 28.3 dB | all drawn |
+| Crossover at 0 / 0.5 / 8 mA | | 2.47 / 2.66 / 2.66 MHz | 2.01 / 2.10 / 2.10 MHz | 3.05 / 3.38 / 3.38 MHz | all drawn |
+| Bias reference after a 10 us supply ramp | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | all drawn |
+| Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 32.9 uVrms | 31.8 uVrms | 32.9 uVrms | all drawn |
+| Model PSRR at 1 MHz against the transistors | within 3 dB | 1.48 dB | 0.78 dB | 2.08 dB | model and all drawn |
 | Sequencer bench failures, RTL and gate netlist | 0 | 0 | | | logic simulation |
-| Sequencer setup / hold slack, slow and fast corners alone, 5 % derate | at least 0 ns | 21.43 / 0.18 ns | | | OpenROAD flow, `seq_flow` |
+| Sequencer setup / hold slack, slow and fast corners alone, 5 % derate | at least 0 ns | 20.43 / 0.18 ns | | | OpenROAD flow, `seq_flow` |
 | Sequencer routing DRC and antenna violations | 0 | 0 | | | OpenROAD flow, `seq_flow` |
 
 The release overshoot is printed by the step bench but held to no row, because the specification gives the LNA no maximum supply voltage to take a limit from.
@@ -56,60 +74,77 @@ Project rows of our own, from the same run:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 | --- | --- | --- | --- | --- | --- |
-| OUT when READY rises, 8 mA | at least 1.47 V | 1.4990 V | 1.4977 V | 1.4993 V | drawn cells |
-| OUT when READY rises, no load | at least 1.47 V | 1.4999 V | 1.4983 V | 1.5005 V | drawn cells |
-| OUT when READY rises after a 100 ns PD pulse, no load | at least 1.47 V | 1.4999 V | 1.4983 V | 1.5005 V | drawn cells |
-| VREF pin's largest move behind 10 kohm during a wake, 8 mA | at most 5 mV | 2.57 mV | 2.08 mV | 2.99 mV | drawn cells |
-| The same, no load | at most 5 mV | 3.03 mV | 2.42 mV | 4.03 mV | drawn cells |
-| The same, after a 100 ns PD pulse, no load | at most 5 mV | 2.47 mV | 1.96 mV | 3.08 mV | drawn cells |
-| READY falls during 8 to 0.5 to 8 mA cycling | 0 | 0 | 0 | 0 | drawn cells |
-| Peak of OUT in a no-load wake | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5006 V | drawn cells |
-| Peak of the power-good tap in a no-load wake | at most 1.35 V | 1.2633 V | 1.2631 V | 1.2637 V | drawn cells |
-| Soft-start ramp at the end of a 100 ns PD pulse | -0.1 to 0.1 V | -6.8 mV | -5.6 mV | -8.3 mV | drawn cells |
-| Peak of OUT after a 100 ns PD pulse, no load | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5006 V | drawn cells |
-| Bias reference after VDD dips to 0.5 V, PD low | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | drawn cells |
-| OUT after VDDL ramps up with PD low, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | drawn cells |
-| VDD current with VDDL at 0 V | at most 1 uA | 0.0018 uA | 0.0005 uA | 0.095 uA | drawn cells |
-| Lowest VDD pin voltage holding OUT within 1 %, 8 mA | at most 3.0 V | 2.416 V | 2.524 V | 2.315 V | drawn cells |
-| Move of OUT across 3.135 to 3.465 V, 8 mA | at most 4.5 mV | 0.057 mV | 0.050 mV | 0.082 mV | drawn cells |
-| Move of OUT from no load to 8 mA, DC | at most 4.5 mV | 0.90 mV | 0.66 mV | 1.23 mV | drawn cells |
-| OUT at which PGOOD rises, 10 mismatch samples | 1.40 to 1.455 V | 1.4156 to 1.4409 V | | | drawn cells |
-| PGOOD with OUT at 1.35 V | at most 0.2 V | 0.0 V | 0.0 V | 0.0001 V | drawn cells |
-| VREF pin's largest move within one clock period | at most 2 mV | 0.56 mV | 0.38 mV | 0.81 mV | drawn cells |
-| Divider share of the output noise | at least 1 uV | 9.7 uV | 8.8 uV | 10.0 uV | drawn cells |
-| Model's own phase margin, worst of 0, 0.5 and 8 mA | at least 45 deg | 57.0 deg | 64.8 deg | 50.1 deg | model |
-| Model against transistors, phase margin at the worst load | at most 3 deg | 0.82 deg | 0.29 deg | 1.29 deg | model and drawn cells |
-| Lowest OUT in the 200 us record while READY is high and PD low | 1.455 to 1.545 V | 1.4735 V | | | model |
-| Longest READY time in the 200 us record | at most 10 us | 2.37 us | | | model and sequencer RTL |
+| OUT when READY rises, 8 mA | at least 1.47 V | 1.4989 V | 1.4970 V | 1.4992 V | all drawn |
+| OUT when READY rises, no load | at least 1.47 V | 1.4998 V | 1.4982 V | 1.5005 V | all drawn |
+| OUT when READY rises after a 100 ns PD pulse, no load | at least 1.47 V | 1.4999 V | 1.4982 V | 1.5005 V | all drawn |
+| VREF pin's largest move behind 10 kohm during a wake, 8 mA | at most 5 mV | 2.55 mV | 2.00 mV | 3.00 mV | all drawn |
+| The same, no load | at most 5 mV | 2.99 mV | 2.46 mV | 4.01 mV | all drawn |
+| The same, after a 100 ns PD pulse, no load | at most 5 mV | 2.48 mV | 1.89 mV | 3.00 mV | all drawn |
+| READY falls during 8 to 0.5 to 8 mA cycling | 0 | 0 | 0 | 0 | all drawn |
+| Peak of OUT in a no-load wake | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5005 V | all drawn |
+| Peak of the power-good tap in a no-load wake | at most 1.35 V | 1.2633 V | 1.2631 V | 1.2637 V | all drawn |
+| Soft-start ramp at the end of a 100 ns PD pulse | -0.1 to 0.1 V | -7.0 mV | -5.8 mV | -8.5 mV | all drawn |
+| Peak of OUT after a 100 ns PD pulse, no load | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5005 V | all drawn |
+| Bias reference after VDD dips to 0.5 V, PD low | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | all drawn |
+| OUT after VDDL ramps up with PD low, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | all drawn |
+| VDD current with VDDL at 0 V | at most 1 uA | 0.0018 uA | 0.0005 uA | 0.095 uA | all drawn |
+| Lowest VDD pin voltage holding OUT within 1 %, 8 mA | at most 3.0 V | 2.416 V | 2.524 V | 2.315 V | all drawn |
+| Move of OUT across 3.135 to 3.465 V, 8 mA | at most 4.5 mV | 0.057 mV | 0.050 mV | 0.083 mV | all drawn |
+| Move of OUT from no load to 8 mA, DC | at most 4.5 mV | 0.90 mV | 0.66 mV | 1.23 mV | all drawn |
+| OUT at which PGOOD rises, 10 mismatch samples | 1.40 to 1.455 V | 1.4194 to 1.4410 V | | | all drawn |
+| PGOOD with OUT at 1.35 V | at most 0.2 V | 0.0 V | 0.0 V | 0.0000 V | all drawn |
+| VREF pin's largest move within one clock period | at most 2 mV | 0.58 mV | 0.41 mV | 0.83 mV | all drawn |
+| Divider share of the output noise | at least 1 uV | 9.7 uV | 8.8 uV | 10.0 uV | all drawn |
+| Model's own phase margin, worst of 0, 0.5 and 8 mA | at least 45 deg | 56.5 deg | 64.4 deg | 49.6 deg | model |
+| Model against transistors, phase margin at the worst load | at most 3 deg | 0.96 deg | 0.41 deg | 1.44 deg | model and all drawn |
+| Lowest OUT in the 200 us record while READY is high and PD low | 1.455 to 1.545 V | 1.4742 V | | | model |
+| Longest READY time in the 200 us record | at most 10 us | 2.45 us | | | model and sequencer RTL |
 
-The drawn cells alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, each cell's bench on its extracted netlist):
+The drawn cells alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, each cell's bench on its extracted netlist). Rows with mismatch samples run at tt.
 
 | Cell | Figure | Limit | tt | ss_cold | ff_hot | Area |
 | --- | --- | --- | --- | --- | --- | --- |
 | ldo_ea | gain at 100 Hz | at least 40 dB | 52.4 dB | 53.3 dB | 51.0 dB | 4281 um2 |
 | ldo_ea | unity-gain frequency | at least 2.5 MHz | 3.30 MHz | 2.62 MHz | 4.19 MHz | |
-| ldo_buf | GATE slew, rising | at least 2.2 V/us | 34.3 V/us | 22.9 V/us | 49.2 V/us | 3863 um2 |
+| ldo_buf | GATE slew, rising | at least 2.2 V/us | 34.2 V/us | 22.9 V/us | 49.1 V/us | 3863 um2 |
 | ldo_bias | current of one bias unit | 1.0 to 3.5 uA | 1.99 uA | 1.33 uA | 2.98 uA | 2163 um2 |
 | ldo_pass | Vgs at 8 mA less the kit device's | -10 to 10 mV | 0.00 mV | 0.60 mV | -0.59 mV | 3278 um2 |
 | ldo_cout | capacitance at 1 MHz | 4.3 to 6.1 pF | 5.30 pF | 5.92 pF | 4.71 pF | 3523 um2 |
+| ldo_div | FB ratio, 10 mismatch samples | 0.7984 to 0.8016 | 0.79987 to 0.80059 | | | 12210 um2 |
+| ldo_div | PG ratio, 10 mismatch samples | 0.8404 to 0.8438 | 0.84194 to 0.84275 | | | |
+| ldo_pgcomp | input offset at 32 MHz, 10 mismatch samples | -19.5 to 24 mV | -8.3 to 12.5 mV | | | 4249 um2 |
+| ldo_softstart | ramp time from PD_HV release to 1.2 V | 1.2 to 4.0 us | 1.90 us | 2.00 us | 1.68 us | 1840 um2 |
+| ldo_softstart | the same, 10 mismatch samples | 1.2 to 4.0 us | 1.75 to 2.18 us | | | |
+| ldo_clamp | OUT discharge resistance, PD_HV high | 600 to 2000 ohm | 1004 ohm | 1045 ohm | 947 ohm | 161 um2 |
+| ldo_clamp | GATE with 40 uA forced in, PD_HV high | at most 300 mV | 226 mV | 208 mV | 234 mV | |
+| ldo_ls | PD to PD_HV delay, VDDL 1.62 V | at most 5 ns | 3.32 ns | 3.53 ns | 3.06 ns | 483 um2 |
+| ldo_ls | the same, 10 mismatch samples | at most 5 ns | 3.30 to 3.36 ns | | | |
 
-Drawing the output stage moved the binding figures by little. Against the same circuit with ldo_pass and ldo_cout from their schematics, PSRR at 1 MHz fell by 0.03 to 0.08 dB, the no-load phase margin by 0.7 to 0.8 degrees and the undershoot rose by at most 0.5 mV. ldo_cout's reading includes 0.22 pF of MIM plate overlap that Magic counts twice; the design notes give the margins without it (`make plates`) and with the pass device's full well junctions (`make junctions`). The corner crossings (ff at 3.135 V and 85 C, ss at 3.465 V and -40 C, and resistors and capacitors at the corner opposite the transistors) are in `doc/crossings.rst`, and every row held there.
+The divider's schematic gives the same ratios at every corner with no mismatch (0.80000 and 0.84211); its units are equal, so only mismatch moves them. The comparator's offset limit is the power-good window (1.40 to 1.455 V of OUT) seen at PGTAP, less 0.1 % of divider ratio.
 
-The datasheet (`doc/datasheet.rst`) gives every figure with its curves, the model's agreement and the 200 us record. Everything not built yet and the one check that signoff could not run are listed in `signoff/pending`. The whole regulator waking from power-down at tt is shown below (`signoff run`, wake bench), then the drawn cells (`make core-plot`).
+The assembled macro, from `signoff run signoff/ldo_macro.toml` on 2026-12-25 (SIGNOFF PASS: DRC clean in both decks, LVS matched against ldo_top with every leaf and the routed sequencer, LEF checked, 32 s):
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| OUT at 0 and 8 mA, extracted macro | 1.455 to 1.545 V | 1.4990 to 1.4999 V | 1.4992 to 1.4998 V | 1.4989 to 1.5001 V |
+
+Drawing the rest of the cells and assembling the macro moved the binding figures by little. Against the last run with only ldo_ea, ldo_buf, ldo_bias, ldo_pass and ldo_cout drawn, PSRR at 1 MHz rose by 0.23 to 0.26 dB (the 15 fF of routing on GATE), the no-load phase margin fell by 0.3 to 0.4 degrees, READY came 0.09 to 0.10 us later (the drawn soft start's ramp is 4 % slower) and the output's mismatch spread widened to 1.4958 to 1.5031 V with the divider's own mismatch on its drawn units. The undershoot, the quiescent and power-down currents and the noise did not move at the printed precision. ldo_cout's reading includes 0.22 pF of MIM plate overlap that Magic counts twice; the design notes give the margins without it (`make plates`) and with the pass device's full well junctions (`make junctions`). The corner crossings (ff at 3.135 V and 85 C, ss at 3.465 V and -40 C, and resistors and capacitors at the corner opposite the transistors) in `doc/crossings.rst` were run before the last five cells were drawn.
+
+The datasheet (`doc/datasheet.rst`) gives every figure with its curves, the model's agreement and the 200 us record. Everything not built yet and the one check that signoff could not run are listed in `signoff/pending`. The whole regulator waking from power-down at tt is shown below (`signoff run`, wake bench), then the macro (`make macro-plot`).
 
 ![Wake at tt](doc/wake_tt.png)
 
-![Drawn cells: ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout](doc/core_layout.png)
+![The macro: every drawn cell and the routed sequencer](doc/macro_layout.png)
 
 ## Building and signing off
 
 ```
 make            # checks the tools, installs matplotlib and pytest if missing, builds every netlist,
-                # the gate-level sequencer and the drawn cells, and runs a wake at tt (build/plots/wake.png)
+                # the routed sequencer, the drawn cells and the macro with its LEF, and runs a wake at tt
 make check      # the same set-up and build, the unit tests, then `signoff run` on every configuration in signoff/
 ```
 
-These two commands do all the set-up that a fresh clone needs on a machine with the EDA tools. Both start with `make deps`, which stops with the name of any missing tool (ngspice with its XSPICE code models, xschem, Magic, Netgen, OpenVAF, Yosys, Icarus Verilog, KLayout, `signoff`, patch) or a missing SKY130 PDK under `$PDK_ROOT`, and installs the Python packages that the plots and tests import (matplotlib, pytest) with pip when they are absent. The sequencer's flow also needs the OpenROAD flow under `$FLOW_HOME`. `make check` is the test command that CI (`.ci/run`) calls, and `signoff` is the project's sign-off tool, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first.
+These two commands do all the set-up that a fresh clone needs on a machine with the EDA tools. Both start with `make deps`, which stops with the name of any missing tool (ngspice with its XSPICE code models, xschem, Magic, Netgen, OpenVAF, Yosys, Icarus Verilog, KLayout, OpenROAD, `signoff`, patch) or a missing SKY130 PDK under `$PDK_ROOT`, and installs the Python packages that the plots and tests import (matplotlib, pytest) with pip when they are absent. The sequencer's flow also needs the OpenROAD flow under `$FLOW_HOME`; `make` runs it once for the routed block that the macro places and the benches simulate. `make check` is the test command that CI (`.ci/run`) calls, and `signoff` is the project's sign-off tool, which runs every bench at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints first.
 
 Other targets, outside CI:
 
@@ -118,32 +153,49 @@ make crossings  # the corner crossings into doc/crossings.rst
 make plates     # loop at ff_hot and psrr at ss_cold without the double-counted MIM plate overlap
 make junctions  # psrr at every corner with the pass device's full well junction capacitance
 make plots      # the datasheet's curves from the last sign-off run
-make core-plot  # doc/core_layout.png from the built layout (needs PYTHON_EXE with the klayout module)
+make macro-plot # doc/macro_layout.png from the built macro (needs PYTHON_EXE with the klayout module)
 ```
 
 On 8 cores the whole `.ci/run` on a clean clone took 852 to 979 s (three runs, 2026-12-25): the whole-regulator rows took 688 to 809 s and its four planted faults 136 to 144 s, with the five drawn cells extracted, the model, the record and the flow; the drawn cells' own configuration took under 20 s.
 
 ## Ports
 
-| Port | Direction | Domain | Use |
-| --- | --- | --- | --- |
-| VDD | supply | 3.3 V | 3.135 to 3.465 V, shared with the logic |
-| VSS | supply | | ground |
-| VDDL | supply | 1.8 V | logic supply, 1.62 to 1.98 V; without it the macro stays powered down |
-| VREF | input | analog | 1.2 V reference, driven through 10 kohm |
-| OUT | output | 1.5 V | 0 to 8 mA into the LNA and its 20 pF |
-| PD | input | VDDL | power-down, active high, acts without the clock |
-| CLK | input | VDDL | 32 MHz |
-| RESET_N | input | VDDL | sequencer reset, active low |
-| READY | output | VDDL | high once PGOOD has held for 16 clocks after wake, cleared only by PD or RESET_N |
-| PGOOD | output | VDDL | power-good (OUT above 95 % of nominal), latched every clock |
+Every pin sits on the macro's bottom edge (y = 0 to 1 um), from left to right in the order of this table.
+
+| Port | Direction | Domain | Use | Pin |
+| --- | --- | --- | --- | --- |
+| VDD | supply | 3.3 V | 3.135 to 3.465 V, shared with the logic | metal4, x 3.0 to 11.0 um |
+| VSS | supply | | ground | metal4, x 17.0 to 25.0 um |
+| VDDL | supply | 1.8 V | logic supply, 1.62 to 1.98 V; without it the macro stays powered down | metal3, x 29.5 to 31.5 um |
+| VREF | input | analog | 1.2 V reference, driven through 10 kohm | metal3, x 35.5 to 36.5 um |
+| OUT | output | 1.5 V | 0 to 8 mA into the LNA and its 20 pF | metal4, x 70.6 to 78.6 um |
+| PD | input | VDDL | power-down, active high, acts without the clock | metal3, x 234.3 to 235.3 um |
+| CLK | input | VDDL | 32 MHz | metal3, x 241.2 to 242.2 um |
+| RESET_N | input | VDDL | sequencer reset, active low | metal3, x 248.1 to 249.1 um |
+| READY | output | VDDL | high once PGOOD has held for 16 clocks after wake, cleared only by PD or RESET_N | metal3, x 255.0 to 256.0 um |
+| PGOOD | output | VDDL | power-good (OUT above 95 % of nominal), latched every clock | metal3, x 261.9 to 262.9 um |
+
+## Integrating the macro
+
+A chip team places the macro from these views, each checked against the ports table above by `tests/test_macro_views.py`:
+
+| View | Where | Notes |
+| --- | --- | --- |
+| LEF abstract | build/layout/ldo_top.lef, written by Magic from the macro (`make layout`) | CLASS BLOCK, 316.7 by 261.4 um, every pin on the bottom edge, the rest of the cell an obstruction |
+| GDS | build/layout/ldo_top.gds (`make layout`) | every leaf and the routed sequencer, built from source, never committed |
+| xschem symbol | xschem/ldo_top.sym | pins in the order of the ports table, for a chip's schematic |
+| Verilog stub | macro/ldo_top.v | a black box, with VDD, VSS and VDDL under USE_POWER_PINS |
+| SPICE | spice/ldo_top.spice with the leaves' netlists | the macro's LVS reference is built from it by `make macro-schematic` |
+
+VDD and OUT are rated for 8 mA with room to spare: their 8 um metal4 straps carry 1 mA per um against the kit's 6.8 mA per um. At 8 mA the straps drop 2.2 mV from the VDD pin to the far end of ldo_pass's drain bus and 2.2 mV from the far end of its source bus to the OUT pin (3.7 mV each to the farthest finger, with ldo_pass's own metal). The output side is inside the loop, because the divider senses OUT at the pin, and the supply side adds to the dropout. The sequencer's clock pin drives its eight flops directly, because a block this small needs no clock tree and the tree's buffers nearly doubled the time of the whole-circuit transients; READY leaves the sequencer through a buf_2.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
-| xschem/ | leaf-cell schematics |
-| layout/ | one Magic script per drawn cell (ldo_ea, ldo_buf, ldo_bias, ldo_pass, ldo_cout) |
+| xschem/ | leaf-cell schematics and the macro's symbol |
+| layout/ | one Magic script per drawn cell, and ldo_top.tcl, which assembles the macro and writes its LEF |
+| macro/ | the macro's Verilog stub |
 | crossings/ | the configuration of the corner crossings, kept out of CI |
 | model/ | the Verilog-A model, its fit, its bench and the 200 us record |
 | spice/ldo_top.spice | hand-written top level (ldo_core and ldo_top) |
@@ -151,6 +203,6 @@ On 8 cores the whole `.ci/run` on a clean clone took 852 to 979 s (three runs, 2
 | benches/ | one ngspice deck per bench, and the sequencer's bench script |
 | scripts/ | gate netlist to SPICE, crossings, burst generator, plots, and the plate-overlap and junction checks |
 | flow/ | the sequencer's stock OpenROAD flow configuration and its run script |
-| signoff/ | the sign-off configurations (whole regulator and drawn cells), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (whole regulator, drawn cells and the macro), the locked limits and the pending list |
 | tests/ | unit tests, cases/ and faults/ |
 | doc/ | design review, design notes, corner crossings and plots |
