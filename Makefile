@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 .PHONY: all deps netlists seq flow layout macro-schematic model macro-plot plots test check wake crossings plates junctions clean
 
-all: deps netlists seq layout model wake
+all: deps netlists seq layout macro-schematic model wake
 
 # Python packages that the plots and tests import come from PyPI; the EDA
 # tools and the kit must already be on the machine.
@@ -133,7 +133,7 @@ plates: netlists seq layout
 junctions: netlists seq layout
 	bash scripts/extraction_checks.sh junctions | tee build/junctions.log
 
-check: deps netlists seq layout model test
+check: deps netlists seq layout macro-schematic model test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
