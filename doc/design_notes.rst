@@ -385,6 +385,12 @@ Whole-circuit transients twice as long
    supply by 5 mV instead of 2 mV and interpolates the crossing. The slice
    took 147 s before and 63 s after.
 
+LVS reference missing on a clean clone
+   The first clean-clone CI signed off the regulator and the drawn cells
+   and then stopped at the macro, because ``make check`` built the macro's
+   layout but not its LVS reference (build/macro/ldo_top.spice), which only
+   ``make macro-schematic`` wrote. ``make`` and ``make check`` now build it.
+
 FB sensed at the OUT pin
    The divider's top is joined to OUT only at the OUT pin, by a wire of its
    own round the left side of the macro, so the drop along the output strap
@@ -538,4 +544,7 @@ Timing of the long transients
    the five cells drawn last took 1.3 to 2.1 s each and the whole macro
    7.1 s (``signoff extract``, each timed once), and the macro's own
    configuration (DRC in both decks, LVS, extraction, the ``macro_dc`` row
-   at three corners and its planted fault) runs in 32 s.
+   at three corners and its planted fault) runs in 32 s. With every cell
+   drawn, the routed sequencer without its clock tree and the clocked
+   benches on KLU, the whole ``.ci/run`` on a clean clone took 1355 s
+   (rows 964 s, faults 219 s).

@@ -26,18 +26,18 @@ The soft start's ramp enters the error amplifier through a second input device b
 
 ### Floorplan
 
-The macro is 316.7 by 261.4 um (82,780 um2, aspect 1.21). Every pin is on the bottom edge, in the order of the ports table. Three rows of cells stand over a bottom channel, with routing channels between the rows:
+The macro is 316.7 by 261.4 um (82,780 um2, aspect 1.21). Every pin is on the bottom edge, in the order of the ports table. Three rows of cells stand over a bottom channel, with routing channels (A and B) between the rows and one on the right, which takes CLK, PGOOD and VDDL up to the comparator:
 
 ```
- +--------------------------------------------------------------------------+
- | ldo_div (resistor string,            | ldo_pgcomp  | ldo_softstart      |
- |  feed-forward MIM above it)          |             |                    |
- |== channel B: VDD and VSS stripes (metal5), VBP, RAMP, VREF, FB, GATE ====|
- | ldo_buf        | ldo_clamp | ldo_ea (pair, MIMs, mirror) | ldo_ls        |
- |== channel A: VDD and VSS stripes, GATE, VBP, PD_HV, PDB_HV, PD, VDDL ====|
- | ldo_pass  | ldo_cout     | ldo_bias        | ldo_seq (routed)           |
- |== bottom: VSS bus, divider sense, VREF, VDDL, logic return, CLK, PGOOD ==|
- +-VDD--VSS--VDDL--VREF-------OUT--------------PD--CLK--RESET_N--READY--PGOOD
+ +-----------------------------------------------------------------------------+
+ | ldo_div (resistor string,            | ldo_pgcomp  | ldo_softstart      |  |
+ |  feed-forward MIM above it)          |             |                    | r|
+ |== B: VDD, VSS (metal5); EA_OUT, GATE, VBP, RAMP, VREF, FB (metal2) ======| i|
+ | ldo_buf        | ldo_clamp | ldo_ea (pair, MIMs, mirror) | ldo_ls        | g|
+ |== A: VDD, VSS (metal5); GATE, VBP, PD_HV, PDB_HV, PD, VDDL, VREF ========| h|
+ | ldo_pass  | ldo_cout     | ldo_bias        | ldo_seq (routed)           | t|
+ |== bottom: VSS bus, divider sense, VREF, VDDL, logic return, CLK, PGOOD ===|  |
+ +-VDD--VSS--VDDL--VREF-------OUT--------------PD--CLK--RESET_N--READY--PGOOD---+
 ```
 
 VDD and OUT reach ldo_pass on 8 um metal4 straps at its two sides. The divider's top is joined to OUT at the OUT pin by a wire of its own up the left side, so the strap's drop is inside the loop. The analog cells and the sequencer return to the one VSS pin on separate metal, and a substrate ring runs round the whole macro.
@@ -156,7 +156,7 @@ make plots      # the datasheet's curves from the last sign-off run
 make macro-plot # doc/macro_layout.png from the built macro (needs PYTHON_EXE with the klayout module)
 ```
 
-On 8 cores the whole `.ci/run` on a clean clone took 852 to 979 s (three runs, 2026-12-25): the whole-regulator rows took 688 to 809 s and its four planted faults 136 to 144 s, with the five drawn cells extracted, the model, the record and the flow; the drawn cells' own configuration took under 20 s.
+On 8 cores the whole `.ci/run` on a clean clone took 1355 s (2026-12-25, SIGNOFF PASS on all three configurations): the whole-regulator rows took 964 s and its four planted faults 219 s, with all ten cells extracted, the routed sequencer, the model, the record and the flow; the drawn cells' configuration took about 70 s and the macro's about 40 s. An earlier clean-clone run of the same benches, which stopped at the macro because `make check` had not built its LVS reference, gave 924 s and 208 s.
 
 ## Ports
 
