@@ -1,6 +1,6 @@
 # bedrock-rail build and sign-off
 
-CELLS := ldo_bias ldo_ls ldo_clamp ldo_softstart ldo_ea ldo_buf ldo_pass ldo_div ldo_cout ldo_pgcomp
+CELLS := ldo_bias ldo_ls ldo_clamp ldo_softstart ldo_ea ldo_buf ldo_pass ldo_div ldo_cout ldo_pgcomp ldo_ref
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -8,14 +8,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/ldo_seq.spice
 ROUTED := build/seq/route/results/sky130hd/ldo_seq/base
 SEQ_GDS := $(ROUTED)/6_final.gds
-DRAWN := ldo_ea ldo_buf ldo_bias ldo_pass ldo_cout ldo_div ldo_softstart ldo_clamp ldo_pgcomp ldo_ls
+DRAWN := ldo_ea ldo_buf ldo_bias ldo_pass ldo_cout ldo_div ldo_softstart ldo_clamp ldo_pgcomp ldo_ls ldo_ref
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all deps netlists seq flow layout macro-schematic model macro-plot plots test check wake crossings plates junctions clean
+.PHONY: all deps netlists seq flow layout macro-schematic model macro-plot plots reference-plot test check wake crossings plates junctions clean
 
 all: deps netlists seq layout macro-schematic model wake
 
@@ -100,7 +100,7 @@ $(MACRO_SCHEMATIC): spice/ldo_top.spice $(NETLISTS) $(SEQ)
 	@mkdir -p $(@D)
 	{ echo "* ldo_top without its wire loads, with its leaves and the routed ldo_seq; written by make"; \
 	  for netlist in $(NETLISTS); do \
-	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$netlist; done; \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$netlist; done; \
 	  cat $(SEQ); \
 	  grep -v -e '^\.include' -e '^cw_' spice/ldo_top.spice; } >$@
 
@@ -120,6 +120,21 @@ macro-plot: layout
 plots: deps
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/ldo/spec -o doc
 	$(PYTHON) scripts/plot_record.py build/signoff/ldo/spec/record/tt/record.csv doc/record.png
+
+# The on-chip reference against temperature at each corner, trimmed (10
+# samples, the trim search) and untrimmed (the drawn cell at code 16), and
+# its codes, for the datasheet; outside CI
+REFERENCE_TEMPS := -40,-15,10,35,60,85
+
+reference-plot: deps netlists seq layout
+	rm -rf build/reference
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/ldo.toml trim --corner $$corner --samples 10 --at temp=$(REFERENCE_TEMPS) \
+	    --out build/reference/trim_$$corner >build/reference_trim_$$corner.log 2>&1 || true; \
+	  signoff sim signoff/ldo_analog.toml ref_out --corner $$corner --at temp=$(REFERENCE_TEMPS) \
+	    --out build/reference/out_$$corner >build/reference_out_$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/plot_reference.py build/reference -o doc/reference.png
 
 # corner crossings, outside CI; the table goes to doc/crossings.rst
 crossings: netlists seq layout

@@ -1,6 +1,6 @@
 * bedrock-rail iq: VDD current with no load
 .include ../spice/ldo_top.spice
-.param vdd=3.3 vddl=1.8
+.param vdd=3.3 vddl=1.8 refsel=0 trim=16
 
 VSUP vsup 0 {vdd}
 RSUP vsup VDD 1
@@ -15,7 +15,20 @@ RCLK clk_src CLK 50
 VRST rst_src 0 {vddl}
 RRST rst_src RESET_N 100
 
-XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+* REFSEL picks the on-chip reference and TRIM sets its code (bits of trim)
+VSEL REFSEL 0 {refsel*vddl}
+VTRIM0 TRIM0 0 {vddl*(trim - 2*floor(trim/2))}
+VTRIM1 TRIM1 0 {vddl*(floor(trim/2) - 2*floor(trim/4))}
+VTRIM2 TRIM2 0 {vddl*(floor(trim/4) - 2*floor(trim/8))}
+VTRIM3 TRIM3 0 {vddl*(floor(trim/8) - 2*floor(trim/16))}
+VTRIM4 TRIM4 0 {vddl*(floor(trim/16) - 2*floor(trim/32))}
+
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD REFSEL TRIM0 TRIM1 TRIM2 TRIM3
++ TRIM4 ldo_top
+
+* The reference's filter capacitor starts charged, as after an earlier wake;
+* with the clock stopped no bypass window would charge it.
+.ic v(xdut.xcore.vref_int)=1.2
 
 CLNA OUT 0 20p
 ILNA OUT 0 0

@@ -13,10 +13,13 @@ VPD pd_src 0 0
 RPD pd_src PD 100
 VCLK clk_src 0 0
 RCLK clk_src CLK 50
-VRST rst_src 0 {vddl}
+* RESET_N held low keeps the sequencer's REFSEL latch open, so the operating
+* point takes REFSEL as driven; a held latch has no DC solution of its own.
+VRST rst_src 0 0
 RRST rst_src RESET_N 100
 
-XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+* the VREF pin's mode: REFSEL and TRIM low
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD 0 0 0 0 0 0 ldo_top
 
 * The bias reference also has a DC solution with no current, so the
 * operating-point search starts from a running reference.

@@ -15,7 +15,8 @@ RCLK clk_src CLK 50
 
 * The divider drives FB and the error amplifier reads FB_EA. VINJ carries
 * the voltage injection and IINJ the current injection into FB.
-XDUT VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB_EA ldo_core
+* the VREF pin's mode: REF_SEL, REF_FAST and TRIM low
+XDUT VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB_EA 0 0 0 0 0 0 0 ldo_core
 VINJ FB_EA FB dc 0 ac 1
 IINJ 0 FB dc 0 ac 0
 

@@ -15,14 +15,23 @@ RESISTOR = re.compile(r"r\.(\S+)")
 DIVIDER = "xdut.xcore.xdiv."
 
 # Contributors that ngspice reports as nan, each with the reason that it
-# cannot reach OUT. The kit gives a fully-on nfet_g5v0d10v5 negative thermal
-# noise, and ngspice leaves such a device out of its total. The drawn level
-# shifter's extraction numbers its output NMOS (XM12, drain PD_HV, gate
-# PDB_HV) as X5.
+# cannot reach OUT or reaches it only through far larger noise that is
+# counted. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise,
+# and ngspice leaves such a device out of its total. The drawn level
+# shifter's extraction numbers its output NMOS as X5 (XM12, drain PD_HV) and
+# X8 (drain PDB_HV); which one is on follows the shifter's input.
 SILENT = {
-    "m.xdut.xcore.xls.x5.": "the level shifter's output NMOS, fully on with PD low; it "
-                              "drives PD_HV, which only holds the clamps and the soft-start "
-                              "reset off",
+    re.compile(r"m\.xdut\.xcore\.xls\.x5\."): "the power-down level shifter's output NMOS, fully on "
+        "with PD low; it drives PD_HV, which only holds the clamps, the soft-start reset "
+        "and the reference's enable off",
+    re.compile(r"m\.xdut\.xcore\.xls(sel|fast|trim[0-4])\.x[58]\."): "an output NMOS of a "
+        "reference level shifter, fully on; its output only holds switch gates of the "
+        "reference, static in the noise run",
+    re.compile(r"m\.xdut\.xcore\.xref\.xmt[0-4]\."): "a trim switch of the reference, fully "
+        "on; it shorts its segment of the core's resistor, whose own noise is counted, "
+        "with an on-resistance far under that resistor's",
+    re.compile(r"m\.xdut\.xcore\.xref\.xml[34]\."): "a gate of the reference's window-divider "
+        "timer, fully on and static; it only holds the window divider's foot switch off",
 }
 
 
@@ -47,10 +56,10 @@ def left_out(text, silent=SILENT):
         name, value = match[1], value_of(match[1], match[2])
         if not unusable(value):
             continue
-        device = next((prefix for prefix in silent if name.startswith(prefix)), None)
-        if device is None:
+        pattern = next((pattern for pattern in silent if pattern.match(name)), None)
+        if pattern is None:
             raise ValueError(f"{name} has no usable noise value: {match[2]}")
-        named[device.rstrip(".")] = silent[device]
+        named[pattern.match(name)[0].rstrip(".")] = silent[pattern]
     return named
 
 

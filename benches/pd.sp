@@ -1,6 +1,6 @@
 * bedrock-rail pd: VDD current in power-down, then with the logic supply absent
 .include ../spice/ldo_top.spice
-.param vdd=3.3 vddl=1.8
+.param vdd=3.3 vddl=1.8 refsel=0 trim=16
 
 VSUP vsup 0 {vdd}
 RSUP vsup VDD 1
@@ -17,7 +17,16 @@ RCLK clk_src CLK 50
 VRST rst_src 0 PWL(0 {vddl} 20u {vddl} 21u 0)
 RRST rst_src RESET_N 100
 
-XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+* REFSEL picks the on-chip reference and TRIM sets its code (bits of trim)
+VSEL REFSEL 0 {refsel*vddl}
+VTRIM0 TRIM0 0 {vddl*(trim - 2*floor(trim/2))}
+VTRIM1 TRIM1 0 {vddl*(floor(trim/2) - 2*floor(trim/4))}
+VTRIM2 TRIM2 0 {vddl*(floor(trim/4) - 2*floor(trim/8))}
+VTRIM3 TRIM3 0 {vddl*(floor(trim/8) - 2*floor(trim/16))}
+VTRIM4 TRIM4 0 {vddl*(floor(trim/16) - 2*floor(trim/32))}
+
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD REFSEL TRIM0 TRIM1 TRIM2 TRIM3
++ TRIM4 ldo_top
 
 CLNA OUT 0 20p
 ILNA OUT 0 0

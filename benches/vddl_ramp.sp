@@ -16,7 +16,8 @@ RCLK clk_src CLK 50
 VRST rst_src 0 0
 RRST rst_src RESET_N 100
 
-XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+* the VREF pin's mode: REFSEL and TRIM low
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD 0 0 0 0 0 0 ldo_top
 
 * LNA at 8 mA once OUT is up, falling away while it is not
 CLNA OUT 0 20p

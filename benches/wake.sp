@@ -19,7 +19,8 @@ RCLK clk_src CLK 50
 VRST rst_src 0 {vddl}
 RRST rst_src RESET_N 100
 
-XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+* the VREF pin's mode: REFSEL and TRIM low
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD 0 0 0 0 0 0 ldo_top
 
 * LNA at 8 mA, cycled 8 to 0.5 to 8 mA once the settling check is over. The
 * LNA runs from OUT, so its current falls away as OUT collapses in

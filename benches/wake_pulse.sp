@@ -15,10 +15,13 @@ VPD pd_src 0 PWL(0 0 1u 0 1.001u {vddl} 1.1u {vddl} 1.101u 0)
 RPD pd_src PD 100
 VCLK clk_src 0 PULSE(0 {vddl} 10n 1n 1n 14.625n 31.25n)
 RCLK clk_src CLK 50
-VRST rst_src 0 {vddl}
+* RESET_N held low to 0.5 us keeps the REFSEL latch open through the
+* operating point
+VRST rst_src 0 PWL(0 0 0.5u 0 0.501u {vddl})
 RRST rst_src RESET_N 100
 
-XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD ldo_top
+* the VREF pin's mode: REFSEL and TRIM low
+XDUT VDD 0 VDDL VREF OUT PD CLK RESET_N READY PGOOD 0 0 0 0 0 0 ldo_top
 
 .nodeset v(xdut.xcore.xbias.nb)=1.0 v(xdut.xcore.vbp)=2.1
 

@@ -419,6 +419,83 @@ One VSS pin
    the logic's switching current does not flow in the analog ground metal.
    The macro's substrate ring is tied to VSS at the same pin.
 
+On-chip reference
+-----------------
+
+Reference noise from the PNPs' flicker noise
+   The first ldo_ref filtered its output with 8.2 Mohm and 20 pF (a pole
+   near 970 Hz) and read 55 to 62 uVrms at VREF_SEL from 100 Hz to 1 MHz,
+   and the regulator 77.5 uVrms at OUT on it (``noise`` at refsel 1, tt).
+   The vertical PNPs' base-current flicker noise (about 3.4 uV/rtHz at
+   100 Hz on the tap) dominated, and a 1 kHz pole passes the whole decade
+   above 100 Hz. The filter is now 16.4 Mohm (36 segments of 0.35 by 500 um)
+   and about 100 pF of thin-oxide gate capacitance, a pole near 97 Hz, and
+   VREF_SEL reads 22 to 24 uVrms; OUT reads 43.1 uVrms at tt.
+
+Slow start and a slow bypass
+   The first core took 4 to 6 us to settle at tt and longer at ss_cold, and
+   its filter's bypass charged the capacitor from the divider tap, a few
+   hundred kohm. A right-half-plane Miller zero of the degenerated second
+   stage (7 uS) and an 8/8 um mirror behind 150 kohm put two poles near
+   2.3 MHz. A 570 kohm resistor in series with the Miller capacitor and an
+   8/4 um mirror settle the core within the window's start, and a second
+   divider of the same ratio at 1.6 kohm, switched on from PD release until
+   a small timer trips 4.5 to 7 us later, drives the capacitor during the
+   window.
+
+Start-up detectors fooled by the window divider
+   A detector that compared the follower's current with a bias current
+   counted the window divider's current, and the kick's displacement
+   current, as a running core, and at ss_cold the core stalled with VBG at
+   0.1 to 0.6 V; at ff and -40 C its threshold exceeded the running current
+   and the kick stayed partly on in DC (VREF_INT 86 mV high, so the trim
+   search chose code 1). The kick now follows a level detector on VBG, and
+   a 20 nA injection into Q1 makes the zero-current state impossible.
+
+Drift at ff_hot from the input pair's wells
+   With the amplifier's input pair in wells tied to its tail, three of ten
+   samples drifted 6.7 to 15 mV after their trim at 85 C (ff_hot). With the
+   wells on the switched supply VDDR the worst was 3.6 mV.
+
+Bypass window too early at ss_cold
+   With the window from 1.0 to 2.0 us after PD release the core had not
+   settled at ss_cold, VBG overshot, and the filter capacitor was left 4.2 %
+   high (``ref_settle``, 8.3 mV after a PD pulse). From 2.0 to 4.0 us the
+   error at the window's end is 0.004 to 0.036 % and a 100 ns PD pulse moves
+   the capacitor by about 1.1 mV at tt, ss_cold and ff_hot.
+
+A larger sequencer made every clocked bench slower
+   The first sequencer for the reference's mode had 17 flops, a latch and
+   about 850 transistors against 8 flops and 364. A 1.5 us slice of the
+   wake bench took 179 s with it against 64 s with the old one, with the
+   same number of timepoints: twice the device evaluation and five times
+   the netlist expansion. The window timer is now a plain counter whose
+   bits give the window, and the qualification count waits for the window
+   instead of a flag of its own.
+
+Untrimmed spread on the cell alone
+   ``ref_out`` on ldo_ref alone gave an untrimmed sigma of 4.9 mV over 10
+   samples, but in the whole regulator the trim search saw 1.1803 to
+   1.2256 V (sigma about 17 mV), and two ldo_ref instances in one deck
+   with one seed differed by 16 mV: the cell-alone figure was a lucky draw.
+   After a trim at 27 C the residual at -40 and 85 C is proportional to the
+   untrimmed error, as a PTAT trim leaves from an error that is constant in
+   temperature, and 3 of 20 values fell under 1.194 V at tt.
+
+A trim search through the sequencer
+   With ldo_top in its deck, every operating point of the trim search fell
+   back to gmin stepping through the sequencer's flops (about 3 s each).
+   The search now runs ldo_core with REF_SEL and REF_FAST driven directly,
+   since the sequencer has no other part in a DC solution, and one
+   invocation takes about 3.7 s at tt.
+
+Noise contributors of the new switches
+   Every level shifter of the reference has a fully-on output NMOS, and
+   the trim switches and the window timer's gates are fully-on 5 V NMOS,
+   which the kit gives negative thermal noise, so the noise post-script
+   stopped on them. Each is named with its reason; any other nan still
+   fails.
+
 Model
 -----
 

@@ -44,3 +44,8 @@ export IO_CONSTRAINTS = $(SEQ_FLOW_DIR)/io_pins.tcl
 # The flow's own copy of this delay buffer breaks licon.8a in Magic's full
 # rules, which the macro's sign-off runs on every cell, so it is not used.
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1
+
+# Only the single-drive cells are used, because each net here drives a few
+# gates at 32 MHz and every transistor is simulated in the whole-circuit
+# benches. The fill cells are placed by name, so the patterns leave them be.
+export DONT_USE_CELLS += $(foreach drive,2 4 6 8 12 16,sky130_fd_sc_hd__*_$(drive))

@@ -1,11 +1,15 @@
 # timing repair once the tree is built
 
-# Eight flops need no clock tree, and its buffers' fast edges cost the
+# Eleven flops need no clock tree, and its buffers' fast edges cost the
 # whole-circuit transients about a third of their time, so the clock pin
 # drives the flops. remove_buffers takes out every buffer, the port buffers
-# too, so READY, which leaves the macro, gets its output buffer back.
+# too. They are not put back, because the flops drive the outputs' few
+# femtofarads with most of the period to spare, and every transistor here is
+# simulated in the whole-circuit benches.
 remove_buffers
-buffer_ports -outputs -buffer_cell sky130_fd_sc_hd__buf_2
+
+# REF_SEL must stay on the latch's own output.
+set_dont_touch [get_nets ref_sel]
 
 # The SDC is read again so that the port budgets count from the built tree.
 set ::clock_tree_built 1

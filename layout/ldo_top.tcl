@@ -6,7 +6,7 @@
 # that grows moves its neighbours and its wires with it.
 
 set sequencer ../seq/route/results/sky130hd/ldo_seq/base/6_final.gds
-set leaves {ldo_pass ldo_cout ldo_bias ldo_buf ldo_clamp ldo_ea ldo_ls ldo_div ldo_pgcomp ldo_softstart}
+set leaves {ldo_pass ldo_cout ldo_bias ldo_buf ldo_clamp ldo_ea ldo_ls ldo_div ldo_pgcomp ldo_softstart ldo_ref}
 
 # The routed block keeps its standard cells exactly as the flow wrote them.
 gds readonly true
@@ -193,8 +193,22 @@ place xdiv ldo_div $side $row3 1
 place xpg ldo_pgcomp [expr {[right xdiv] + $gap}] $row3
 place xss ldo_softstart [expr {[right xpg] + $gap}] $row3
 
-set width [expr {[right xss] + $side}]
-set height [expr {max([top xdiv], [top xpg], [top xss]) + 6.0}]
+# The reference column stands right of the rows: the inputs' verticals, the
+# seven level shifters of the reference stacked at a 21 um pitch with their
+# outputs facing ldo_ref, and ldo_ref itself.
+set core_right [expr {[right xss] + $side}]
+set pitch_ls 21.0
+set zone [expr {$core_right + 1.6}]
+set bank_x [expr {$core_right + 22.0}]
+set ref_controls {SEL FAST T0 T1 T2 T3 T4}
+foreach name $ref_controls {
+    set k [lsearch $ref_controls $name]
+    place xls_$name ldo_ls $bank_x [expr {$bottom + $pitch_ls * $k}]
+}
+place xref ldo_ref [expr {[right xls_SEL] + 3.0}] $bottom
+
+set width [expr {[right xref] + $side}]
+set height [expr {max([top xdiv], [top xpg], [top xss], [top xref] + 20.0) + 6.0}]
 
 # Tracks: metal2 in channels A (rows 1 to 2) and B (rows 2 to 3), one per net
 foreach {net offset} {GATE 1.5 VBP 3.0 PD_HV 4.5 PDB_HV 6.0 PD 7.5 VDDL 9.0 VREF 10.5} {
@@ -238,7 +252,7 @@ viafield 2 4 [expr {$left + 0.5}] [expr {[y0 $pass_vdd] + 1.0}] [expr {$right - 
 rect m2 $left [expr {[y0 $pass_vdd] + 1.0}] [x1 $pass_vdd] [expr {[y1 $pass_vdd] - 1.0}]
 foreach stripe [list $stripeA(VDD) $stripeB(VDD)] {
     lassign $stripe y0 y1
-    rect m5 $left $y0 [expr {$width - $side}] $y1
+    rect m5 $left $y0 [expr {$core_right - $side}] $y1
     viafield 4 5 $left $y0 $right $y1
 }
 pin VDD m4 $left 0 $right 1.0 inout power
@@ -284,7 +298,7 @@ rect m4 [expr {$x - 6.0}] [lindex $bus 0] [expr {$x + 6.0}] [y1 $cout_vss]
 viafield 1 4 [expr {$x - 6.0}] [lindex $bus 0] [expr {$x + 6.0}] [lindex $bus 1]
 
 # the stripes meet the bus on the right side
-set column [list [expr {$width - 5.6}] [expr {$width - 2.0}]]
+set column [list [expr {$core_right - 5.6}] [expr {$core_right - 2.0}]]
 lassign $column left right
 foreach stripe [list $stripeA(VSS) $stripeB(VSS)] {
     lassign $stripe y0 y1
@@ -504,14 +518,11 @@ vw m3 $x [cy $from] [cy $to]
 via 2 $x [cy $to]
 hw m2 [cy $to] $x [x1 $to]
 
-# VREF: pin to the amplifier and the comparator
-hw m2 $low(VREF) $vref_x [expr {[right xcout] + $gap / 2.0}]
-set x [expr {[right xcout] + $gap / 2.0}]
-vw m3 $x $low(VREF) $trackA(VREF)
-via 2 $x $low(VREF)
-via 2 $x $trackA(VREF)
+# VREF_SEL: the reference's selector to the amplifier and the comparator,
+# along channel A from the reference column. The VREF pin runs on to ldo_ref
+# along the bottom channel.
 set column_vref [expr {[right xclamp] + 6.5}]
-hw m2 $trackA(VREF) $column_vref $x
+hw m2 $trackA(VREF) $column_vref [expr {$zone + 1.5 * 0}]
 vw m3 $column_vref $trackA(VREF) $trackB(VREF)
 via 2 $column_vref $trackA(VREF)
 via 2 $column_vref $trackB(VREF)
@@ -537,7 +548,7 @@ foreach net {CLK PGOOD VDDL} {
     set trackT($net) $top_track
     set top_track [expr {$top_track + 1.5}]
 }
-foreach {net pinname class} {PD pd input CLK clk input RESET_N reset_n input READY ready output PGOOD pgood input} {
+foreach {net pinname class} {PD pd input CLK clk input RESET_N reset_n input READY ready output PGOOD pgood input REFSEL refsel input} {
     set box [terminal xseq $pinname]
     set x [cx $box]
     set logic($net) $x
@@ -605,6 +616,125 @@ via 2 $column1(LVSS) $low(LVSS)
 lassign $vss_x left right
 hw m2 $low(LVSS) [mid $vss_x] $column1(LVSS) 1.6
 viafield 2 4 [expr {[mid $vss_x] - 2.0}] [expr {$low(LVSS) - 0.8}] [expr {[mid $vss_x] + 2.0}] [expr {$low(LVSS) + 0.8}]
+
+# The reference column. Verticals on metal3 stand between the rows and the
+# level shifters, one a net; horizontals cross them on metal2.
+set verticals {VREF_SEL VREF PDB_HV PD_HV T0 T1 T2 T3 T4 FAST SEL VDDL}
+foreach net $verticals {
+    set zx($net) [expr {$zone + 1.5 * [lsearch $verticals $net]}]
+}
+
+# tracks over ldo_ref, one a top-edge port, the leftmost port lowest
+set ref_top [expr {max([top xref], [top xls_T4] + 1.5)}]
+set tracks {VDDL SEL PD_HV PDB_HV VREF VREF_SEL}
+foreach net $tracks {
+    set overref($net) [expr {$ref_top + 2.0 + 1.5 * [lsearch $tracks $net]}]
+}
+foreach net $tracks {
+    set box [terminal xref $net]
+    vw m3 $zx($net) [expr {$overref($net) - 0.1}] $overref($net)
+    via 2 $zx($net) $overref($net)
+    hw m2 $overref($net) $zx($net) [cx $box]
+    via 2 [cx $box] $overref($net)
+    vw m3 [cx $box] [y1 $box] $overref($net)
+}
+
+# level shifter k: its input from its vertical on metal2, VDDL on metal3
+foreach name $ref_controls {
+    set box [terminal xls_$name PD]
+    vw m3 $zx($name) [cy $box] [cy $box]
+    via 2 $zx($name) [cy $box]
+    hw m2 [cy $box] $zx($name) [x1 $box]
+    set box [terminal xls_$name VDDL]
+    hw m3 [cy $box] $zx(VDDL) [x1 $box] 1.0
+}
+vw m3 $zx(VDDL) $low(VDDL) $overref(VDDL) 1.0
+via 2 $zx(VDDL) $low(VDDL)
+hw m2 $low(VDDL) $columnR(VDDL) $zx(VDDL) 1.0
+
+# outputs straight across to ldo_ref
+foreach name $ref_controls {
+    foreach suffix {_HV B_HV} port {PD_HV PDB_HV} {
+        set from [terminal xls_$name $port]
+        set to [terminal xref $name$suffix]
+        rect m3 [x1 $from] [y0 $to] [x0 $to] [y1 $to]
+    }
+}
+
+# VSS of each shifter along the gap under it to the VSS column; VDD over
+# the gap above it to a metal4 riser that feeds ldo_ref from channel A's stripe
+set vss_column [mid $column]
+set vdd_riser [expr {[right xls_SEL] + 1.5}]
+foreach name $ref_controls {
+    set box [terminal xls_$name VSS]
+    set y [expr {[y0 $box] - 0.7}]
+    hw m2 $y $vss_column [x1 $box] 0.8
+    rect m2 [x0 $box] $y [x1 $box] [y1 $box]
+    stack $vss_column $y 2 5
+    set box [terminal xls_$name VDD]
+    set y [expr {[y1 $box] + 0.6}]
+    hw m3 $y [x0 $box] $vdd_riser 0.8
+    rect m3 [x0 $box] [y0 $box] [x1 $box] $y
+    via 3 $vdd_riser $y
+}
+set vdd_top [expr {$ref_top + 2.0 + 1.5 * [llength $tracks] + 1.5}]
+vw m4 $vdd_riser $bottom $vdd_top 2.0
+lassign $stripeA(VDD) y0 y1
+rect m4 [expr {[right xss] - 2.0}] $y0 $vdd_riser $y1
+viafield 4 5 [expr {[right xss] - 2.0}] $y0 [right xss] $y1
+set box [terminal xref VDD]
+hw m4 $vdd_top $vdd_riser [cx $box] 2.0
+vw m4 [cx $box] [y1 $box] $vdd_top [expr {[x1 $box] - [x0 $box]}]
+via 3 [cx $box] [expr {[y1 $box] - 0.3}]
+set box [terminal xref VSS]
+rect m3 [x0 $box] [lindex $bus 0] [x1 $box] [y1 $box]
+viafield 1 3 [x0 $box] [lindex $bus 0] [x1 $box] [lindex $bus 1]
+
+# REF_SEL and REF_FAST: the sequencer's top edge to their verticals; REF_SEL
+# also reaches ldo_ref's SEL
+foreach {net pinname y} {SEL ref_sel 73.0 FAST ref_fast 71.0} {
+    set box [terminal xseq $pinname]
+    rect m2 [x0 $box] [y0 $box] [x1 $box] [expr {[y1 $box] + 0.6}]
+    vw m2 [cx $box] [expr {[y1 $box] + 0.6}] $y
+    hw m2 $y [cx $box] $zx($net)
+    via 2 $zx($net) $y
+    set bottom_pd [cy [terminal xls_$net PD]]
+    vw m3 $zx($net) $bottom_pd $y
+}
+vw m3 $zx(SEL) 73.0 $overref(SEL)
+
+# TRIM pins straight up to their shifters
+foreach bit {0 1 2 3 4} {
+    set x $zx(T$bit)
+    rect m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [cy [terminal xls_T$bit PD]]
+    pin TRIM$bit m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0 input signal
+}
+
+# PD_HV and PDB_HV from the power-down level shifter: on metal2 across the
+# metal3 columns beside it, up on metal3 clear of them and of the shifters'
+# VSS straps, then across on metal2
+set start(PD_HV) [expr {[x1 [terminal xls PD_HV]] + 0.6}]
+set start(PDB_HV) $column3(VREF)
+foreach {net step rise} {PD_HV 2.0 5.9 PDB_HV 3.5 5.0} {
+    set y [cy [terminal xls $net]]
+    set x [expr {$column3(RAMP) + $step}]
+    set top [expr {$y + $rise}]
+    via 2 $start($net) $y
+    hw m2 $y $start($net) $x
+    via 2 $x $y
+    vw m3 $x $y $top
+    via 2 $x $top
+    hw m2 $top $x $zx($net)
+    via 2 $zx($net) $top
+    vw m3 $zx($net) $top $overref($net)
+}
+
+# VREF_SEL up from channel A, VREF along the bottom channel
+via 2 $zx(VREF_SEL) $trackA(VREF)
+vw m3 $zx(VREF_SEL) $trackA(VREF) $overref(VREF_SEL)
+hw m2 $low(VREF) $vref_x $zx(VREF)
+via 2 $zx(VREF) $low(VREF)
+vw m3 $zx(VREF) $low(VREF) $overref(VREF)
 
 # Substrate ring, tied to VSS at its pin
 proc ring {x0 y0 x1 y1 width} {

@@ -12,6 +12,12 @@ module ldo_top (
     input CLK,
     input RESET_N,
     output READY,
-    output PGOOD
+    output PGOOD,
+    input REFSEL,
+    input TRIM0,
+    input TRIM1,
+    input TRIM2,
+    input TRIM3,
+    input TRIM4
 );
 endmodule

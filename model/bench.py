@@ -125,7 +125,7 @@ def margins_at_loads(run, body):
 
 def transistor_loop(folder, vdd, vddl):
     """The transistors' loop broken between the divider's FB and the amplifier's FB_EA, as in benches/loop.sp."""
-    body = transistor_source(vdd, vddl) + """XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD driver load ldo_core
+    body = transistor_source(vdd, vddl) + """XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD driver load 0 0 0 0 0 0 0 ldo_core
 VINJ load driver dc 0 ac 1
 IINJ 0 driver dc 0 ac 0
 ILNA OUT 0 0
@@ -162,7 +162,7 @@ CLNA OUT 0 20p
 
 
 def transistor_psrr(folder, vdd, vddl):
-    body = transistor_source(vdd, vddl) + """XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB ldo_core
+    body = transistor_source(vdd, vddl) + """XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB 0 0 0 0 0 0 0 ldo_core
 ILNA OUT 0 8m
 .nodeset v(xcore.xbias.nb)=1.0 v(xcore.vbp)=2.1
 """ + PSRR_RUN
@@ -170,7 +170,7 @@ ILNA OUT 0 8m
 
 
 def transistor_step(folder, vdd, vddl):
-    body = transistor_source(vdd, vddl) + "XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB ldo_core\n" + STEP_LOAD + """.nodeset v(xcore.xbias.nb)=1.0 v(xcore.vbp)=2.1
+    body = transistor_source(vdd, vddl) + "XCORE VDD 0 VDDL VREF OUT PD CLK PGOOD FB FB 0 0 0 0 0 0 0 ldo_core\n" + STEP_LOAD + """.nodeset v(xcore.xbias.nb)=1.0 v(xcore.vbp)=2.1
 .control
 save v(out)
 tran 1n 7u

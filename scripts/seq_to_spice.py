@@ -7,7 +7,7 @@ import re
 import sys
 
 SUBCKT_NAME = "ldo_seq"
-SUBCKT_PORTS = ["VDDL", "VSS", "CLK", "RESET_N", "PD", "PGOOD", "READY"]
+SUBCKT_PORTS = ["VDDL", "VSS", "CLK", "RESET_N", "PD", "PGOOD", "REFSEL", "READY", "REF_SEL", "REF_FAST"]
 RAIL_PINS = {"VPWR": "VDDL", "VPB": "VDDL", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"1'b1": "VDDL", "1'h1": "VDDL", "1'b0": "VSS", "1'h0": "VSS"}
 

@@ -5,15 +5,29 @@
 * Analog core. FB leaves the divider as FB and enters the error amplifier
 * as FB_EA, so that the loop bench can break the loop at that one wire;
 * ldo_top joins the two.
-.subckt ldo_core VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB_EA
+.subckt ldo_core VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB_EA REF_SEL REF_FAST
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * power-down level shift and bias
 xls VDDL VDD VSS PD PD_HV PDB_HV ldo_ls
 xbias VDD VSS PD_HV PDB_HV VBP ldo_bias
 
+* on-chip reference and the selector between it and the VREF pin; its
+* controls come from the VDDL domain through level shifters of their own
+xlssel VDDL VDD VSS REF_SEL SEL_HV SELB_HV ldo_ls
+xlsfast VDDL VDD VSS REF_FAST FAST_HV FASTB_HV ldo_ls
+xlstrim0 VDDL VDD VSS TRIM0 T0_HV T0B_HV ldo_ls
+xlstrim1 VDDL VDD VSS TRIM1 T1_HV T1B_HV ldo_ls
+xlstrim2 VDDL VDD VSS TRIM2 T2_HV T2B_HV ldo_ls
+xlstrim3 VDDL VDD VSS TRIM3 T3_HV T3B_HV ldo_ls
+xlstrim4 VDDL VDD VSS TRIM4 T4_HV T4B_HV ldo_ls
+xref VDD VDDL VSS PD_HV PDB_HV REF_SEL SEL_HV SELB_HV FAST_HV FASTB_HV
++ T0_HV T0B_HV T1_HV T1B_HV T2_HV T2B_HV T3_HV T3B_HV T4_HV T4B_HV
++ VREF VREF_INT VREF_SEL ldo_ref
+
 * regulation loop
 xss VDD VSS VBP PD_HV RAMP ldo_softstart
-xea VDD VSS VBP VREF RAMP FB_EA EA_OUT ldo_ea
+xea VDD VSS VBP VREF_SEL RAMP FB_EA EA_OUT ldo_ea
 xbuf VDD VSS VBP EA_OUT GATE ldo_buf
 xpass VDD GATE OUT VSS ldo_pass
 xdiv OUT PGTAP FB VSS ldo_div
@@ -21,7 +35,7 @@ xcout OUT VSS ldo_cout
 xclamp PD_HV GATE EA_OUT OUT VSS ldo_clamp
 
 * power-good
-xpg VDDL VSS CLK PGTAP VREF PGOOD ldo_pgcomp
+xpg VDDL VSS CLK PGTAP VREF_SEL PGOOD ldo_pgcomp
 
 * Wire loads between the blocks, the routing's share of each net in the
 * macro's capacitance extraction (macro net less its leaves' ports). They are
@@ -38,9 +52,11 @@ cw_pdhv PD_HV VSS 37f
 cw_pdbhv PDB_HV VSS 9f
 .ends ldo_core
 
-.subckt ldo_top VDD VSS VDDL VREF OUT PD CLK RESET_N READY PGOOD
-xcore VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB ldo_core
-xseq VDDL VSS CLK RESET_N PD PGOOD READY ldo_seq
+.subckt ldo_top VDD VSS VDDL VREF OUT PD CLK RESET_N READY PGOOD REFSEL
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+xcore VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB REF_SEL REF_FAST
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_core
+xseq VDDL VSS CLK RESET_N PD PGOOD REFSEL READY REF_SEL REF_FAST ldo_seq
 cw_pgood PGOOD VSS 49f
 cw_ready READY VSS 4f
 .ends ldo_top

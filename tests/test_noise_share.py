@@ -63,3 +63,14 @@ def test_garbled_contributor_fails():
 
 def test_clean_summary_leaves_nothing_out():
     assert noise_share.left_out((CASES / "noise_summary.log").read_text()) == {}
+
+
+def test_reference_switches_are_named():
+    text = ("onoise_total.m.xdut.xcore.xlstrim3.x8.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n"
+            "onoise_total.m.xdut.xcore.xref.xmt2.msky130_fd_pr__nfet_g5v0d10v5.id = -nan\n")
+    assert list(noise_share.left_out(text)) == ["m.xdut.xcore.xlstrim3.x8", "m.xdut.xcore.xref.xmt2"]
+
+
+def test_other_reference_device_fails():
+    with pytest.raises(ValueError, match="xref.xm1"):
+        noise_share.left_out("onoise_total.m.xdut.xcore.xref.xm1.msky130_fd_pr__nfet_g5v0d10v5 = -nan\n")

@@ -9,11 +9,13 @@ SCRIPT = os.path.join(ROOT, "scripts", "seq_to_spice.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 CELLS = os.path.join(CASES, "seq_cells.spice")
 
+HEADER = ".subckt ldo_seq VDDL VSS CLK RESET_N PD PGOOD REFSEL READY REF_SEL REF_FAST"
 EXPECTED = [
     "X_1_ PD VSS VSS VDDL VDDL _0_ sky130_fd_sc_hd__inv_1",
-    "X_2_ CLK PGOOD _0_ VSS VSS VDDL VDDL state_0_ sky130_fd_sc_hd__dfrtp_1",
+    "X_2_ CLK PGOOD _0_ VSS VSS VDDL VDDL REF_FAST sky130_fd_sc_hd__dfrtp_1",
     "Xstage_1_ CLK VDDL RESET_N VSS VSS VDDL VDDL READY sky130_fd_sc_hd__dfrtp_1",
     "X_3_ VSS VSS VDDL VDDL nc__3__HI _4_ sky130_fd_sc_hd__conb_1",
+    "Xref_sel__DLATCH_N_ REFSEL _0_ VSS VSS VDDL VDDL REF_SEL sky130_fd_sc_hd__dlxtn_1",
 ]
 
 
@@ -30,7 +32,7 @@ def convert(tmp_path, case, cells=CELLS):
 def test_instances_in_cell_port_order(tmp_path, case):
     result, lines = convert(tmp_path, case)
     assert result.returncode == 0, result.stderr
-    assert lines[1] == ".subckt ldo_seq VDDL VSS CLK RESET_N PD PGOOD READY"
+    assert lines[1] == HEADER
     assert lines[2:-1] == EXPECTED
     assert lines[-1] == ".ends ldo_seq"
 
@@ -66,11 +68,20 @@ def test_missing_inputs_fail(tmp_path):
     assert "cannot read cell netlist" in result.stderr
 
 
+def test_netlist_without_reference_ports_fails(tmp_path):
+    result, lines = convert(tmp_path, "seq_without_reference.v")
+    assert result.returncode != 0
+    assert "lacks ports REFSEL REF_SEL REF_FAST" in result.stderr
+    assert lines == []
+
+
 def test_physical_cells_get_their_rails(tmp_path):
     result, lines = convert(tmp_path, "seq_physical.v")
     assert result.returncode == 0, result.stderr
     assert lines[2:-1] == [
         "Xready_reg CLK PGOOD RESET_N VSS VSS VDDL VDDL READY sky130_fd_sc_hd__dfrtp_1",
+        "Xref_fast_reg CLK REFSEL RESET_N VSS VSS VDDL VDDL REF_FAST sky130_fd_sc_hd__dfrtp_1",
+        "Xref_sel_latch REFSEL RESET_N VSS VSS VDDL VDDL REF_SEL sky130_fd_sc_hd__dlxtn_1",
         "XTAP_TAPCELL_ROW_0_0 VSS VDDL sky130_fd_sc_hd__tapvpwrvgnd_1",
         "XFILLER_0_4 VSS VSS VDDL VDDL sky130_fd_sc_hd__fill_2",
     ]

@@ -1,9 +1,12 @@
-module ldo_seq(clk, reset_n, pd, pgood, ready);
+module ldo_seq(clk, reset_n, pd, pgood, refsel, ready, ref_sel, ref_fast);
   input clk;
   input reset_n;
   input pd;
   input pgood;
+  input refsel;
   output ready;
+  output ref_sel;
+  output ref_fast;
   wire _0_;
   wire [1:0] state;
   sky130_fd_sc_hd__inv_1 _1_ (
@@ -26,5 +29,11 @@ module ldo_seq(clk, reset_n, pd, pgood, ready);
     .HI(),
     .LO(_4_)
   );
+  sky130_fd_sc_hd__dlxtn_1 \ref_sel$_DLATCH_N_ (
+    .D(refsel),
+    .GATE_N(_0_),
+    .Q(ref_sel)
+  );
   assign ready = state[1];
+  assign ref_fast = state[0];
 endmodule

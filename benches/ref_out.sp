@@ -1,0 +1,79 @@
+* bedrock-rail ref_out: on-chip reference at the middle and end codes, supply current on and off
+.param vdd=3.3 vddl=1.8 code=16 pd=0 sel=1
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
+
+VSUP vsup 0 {vdd}
+VDDAMP vsup VDD 0
+VLOGIC VDDL 0 {vddl}
+VREFSRC vref_src 0 1.2
+RREF vref_src VREF 10k
+
+* mode: running, internal reference, no bypass
+VPD PD_HV 0 {vdd*pd}
+VPDB PDB_HV 0 {vdd*(1-pd)}
+VSELL SEL 0 {vddl*sel}
+VSEL SEL_HV 0 {vdd*sel}
+VSELB SELB_HV 0 {vdd*(1-sel)}
+VFAST FAST_HV 0 0
+VFASTB FASTB_HV 0 {vdd}
+
+* trim code
+VT0 T0_HV 0 {vdd*b0}
+VT0B T0B_HV 0 {vdd*(1-b0)}
+VT1 T1_HV 0 {vdd*b1}
+VT1B T1B_HV 0 {vdd*(1-b1)}
+VT2 T2_HV 0 {vdd*b2}
+VT2B T2B_HV 0 {vdd*(1-b2)}
+VT3 T3_HV 0 {vdd*b3}
+VT3B T3B_HV 0 {vdd*(1-b3)}
+VT4 T4_HV 0 {vdd*b4}
+VT4B T4B_HV 0 {vdd*(1-b4)}
+
+XREF VDD VDDL 0 PD_HV PDB_HV SEL SEL_HV SELB_HV FAST_HV FASTB_HV
++ T0_HV T0B_HV T1_HV T1B_HV T2_HV T2B_HV T3_HV T3B_HV T4_HV T4B_HV
++ VREF VREF_INT VREF_SEL ldo_ref
+
+.control
+set num_threads=1
+op
+let vref_mid = v(vref_int)
+print vref_mid
+
+* end codes
+alterparam code=0
+reset
+op
+let vref_code0 = v(vref_int)
+print vref_code0
+alterparam code=31
+reset
+op
+let vref_code31 = v(vref_int)
+print vref_code31
+let step_mv = (vref_code31 - op2.vref_code0)/31*1000
+print step_mv
+
+* Supply currents come from transients, because a failed operating point
+* would pass silently into a transient one.
+alterparam code=16
+reset
+tran 10n 20u
+meas tran i_on avg i(vddamp) from=15u to=20u
+let i_on_ua = i_on*1e6
+print i_on_ua
+alterparam pd=1
+reset
+tran 10n 20u
+meas tran i_off_pd avg i(vddamp) from=15u to=20u
+let i_off_pd_na = i_off_pd*1e9
+print i_off_pd_na
+alterparam pd=0
+alterparam sel=0
+reset
+tran 10n 20u
+meas tran i_off_sel avg i(vddamp) from=15u to=20u
+let i_off_sel_na = i_off_sel*1e9
+print i_off_sel_na
+.endc
+.end

@@ -128,7 +128,7 @@ The assembled macro, from `signoff run signoff/ldo_macro.toml` on 2026-12-25 (SI
 | --- | --- | --- | --- | --- |
 | OUT at 0 and 8 mA, extracted macro | 1.455 to 1.545 V | 1.4990 to 1.4999 V | 1.4992 to 1.4998 V | 1.4989 to 1.5001 V |
 
-Drawing the rest of the cells and assembling the macro moved the binding figures by little. Against the last run with only ldo_ea, ldo_buf, ldo_bias, ldo_pass and ldo_cout drawn, PSRR at 1 MHz rose by 0.23 to 0.26 dB (the 15 fF of routing on GATE), the no-load phase margin fell by 0.3 to 0.4 degrees, READY came 0.09 to 0.10 us later (the drawn soft start's ramp is 4 % slower) and the output's mismatch spread widened to 1.4958 to 1.5031 V with the divider's own mismatch on its drawn units. The undershoot, the quiescent and power-down currents and the noise did not move at the printed precision. ldo_cout's reading includes 0.22 pF of MIM plate overlap that Magic counts twice; the design notes give the margins without it (`make plates`) and with the pass device's full well junctions (`make junctions`). The corner crossings (ff at 3.135 V and 85 C, ss at 3.465 V and -40 C, and resistors and capacitors at the corner opposite the transistors) in `doc/crossings.rst` were run before the last five cells were drawn.
+Drawing the rest of the cells and assembling the macro moved the binding figures by little. Against the last run with only ldo_ea, ldo_buf, ldo_bias, ldo_pass and ldo_cout drawn, PSRR at 1 MHz rose by 0.23 to 0.26 dB (the 15 fF of routing on GATE), the no-load phase margin fell by 0.3 to 0.4 degrees, READY came 0.09 to 0.10 us later (the drawn soft start's ramp is 4 % slower) and the output's mismatch spread widened to 1.4958 to 1.5031 V with the divider's own mismatch on its drawn units. The undershoot, the quiescent and power-down currents and the noise did not move at the printed precision. ldo_cout's reading includes 0.22 pF of MIM plate overlap that Magic counts twice; the design notes give the margins without it (`make plates`) and with the pass device's full well junctions (`make junctions`). The corner crossings (ff at 3.135 V and 85 C, ss at 3.465 V and -40 C, and resistors and capacitors at the corner opposite the transistors) in `doc/crossings.rst` were run with every cell of the regulator drawn, before the on-chip reference was added, and every row was met.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with its curves, the model's agreement and the 200 us record. Everything not built yet and the one check that signoff could not run are listed in `signoff/pending`. The whole regulator waking from power-down at tt is shown below (`signoff run`, wake bench), then the macro (`make macro-plot`).
 
@@ -172,8 +172,14 @@ Every pin sits on the macro's bottom edge (y = 0 to 1 um), from left to right in
 | PD | input | VDDL | power-down, active high, acts without the clock | metal3, x 234.3 to 235.3 um |
 | CLK | input | VDDL | 32 MHz | metal3, x 241.2 to 242.2 um |
 | RESET_N | input | VDDL | sequencer reset, active low | metal3, x 248.1 to 249.1 um |
-| READY | output | VDDL | high once PGOOD has held for 16 clocks after wake, cleared only by PD or RESET_N | metal3, x 255.0 to 256.0 um |
+| READY | output | VDDL | high once PGOOD has held for 16 clocks after wake (on the on-chip reference, also once its filter's bypass window has ended), cleared only by PD or RESET_N | metal3, x 255.0 to 256.0 um |
 | PGOOD | output | VDDL | power-good (OUT above 95 % of nominal), latched every clock | metal3, x 261.9 to 262.9 um |
+| REFSEL | input | VDDL | reference select: low takes the VREF pin, high the on-chip reference; taken while PD is high or RESET_N is low | metal3, x 268.8 to 269.8 um |
+| TRIM0 | input | VDDL | on-chip reference trim code, bit 0 (static) | metal3, x 323.8 to 324.8 um |
+| TRIM1 | input | VDDL | trim code, bit 1 | metal3, x 325.3 to 326.3 um |
+| TRIM2 | input | VDDL | trim code, bit 2 | metal3, x 326.8 to 327.8 um |
+| TRIM3 | input | VDDL | trim code, bit 3 | metal3, x 328.3 to 329.3 um |
+| TRIM4 | input | VDDL | trim code, bit 4 | metal3, x 329.8 to 330.8 um |
 
 ## Integrating the macro
 
