@@ -52,10 +52,12 @@ XREF VDD VDDL 0 PD_HV PDB_HV SEL SEL_HV SELB_HV FAST_HV FASTB_HV
 set num_threads=1
 save v(vref_int) v(xref.vtap)
 
-* cold start: error at the end of the window, 4.0 us after the release, against the settled tap, as a magnitude
-tran 5n 12u
+* cold start: error at the end of the window, 4.0 us after the release, as a
+* magnitude, against the tap 12 to 14 us after the release, once the window
+* divider's timer has let go of it
+tran 5n 16u
 meas tran vref_window find v(vref_int) at=$&window_end
-meas tran vref_final avg v(xref.vtap) from=10u to=12u
+meas tran vref_final avg v(xref.vtap) from=14u to=16u
 let settle_error_pct = abs(vref_window - vref_final)/vref_final*100
 print settle_error_pct
 

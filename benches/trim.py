@@ -11,7 +11,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET = 1.2
+# The trim aims 2.8 mV over 1.2 V at 27 C: a nominal sample trimmed to 1.2 V
+# reads about 2.9 mV low at -40 C and 3.3 mV low at 85 C (the bandgap's
+# curvature), so this target centres the temperature range on 1.2 V.
+TARGET = 1.2028
 BITS = 5
 CODES = 1 << BITS
 MIDDLE = CODES // 2

@@ -302,6 +302,33 @@ and names what now covers it.
        same metal1 (7.86 %) and metal3 (20 %) over its gate.
      - tests/test_noise_share.py; ``pgthresh``; planted fault
        pair_unit_crossed (LVS of ldo_ea)
+   * - P1
+     - A reference powered down behind a filter with its pole under 1 kHz
+       needs hundreds of microseconds to settle, and power-good, judging OUT
+       against that same rising reference, would raise READY early.
+     - mode change
+     - The filter's capacitor is isolated whenever the reference is off,
+       so it holds its charge through a power-down. The sequencer drives a
+       bypass window from 2.0 to 4.0 us after PD release (64 clocks, then
+       64 more), during which a second, 1.6 kohm divider of the same ratio
+       charges the capacitor, and with REFSEL latched high READY counts its
+       16 PGOOD samples only after the window.
+     - rows ldo:spec:ref_wake_ready, ref_wake_settle, ref_wake_output
+       (cold start, ``wake_ref``), ref_pulse_ready, ref_pulse_settle,
+       ref_pulse_output and ref_hold (100 ns PD pulse, ``wake_ref_pulse``);
+       ldo_ref's own rows ref_window_error and ref_pulse_move
+       (``ref_settle``); ``seq_tb``
+   * - P2
+     - Left running whenever PD is low, the reference would add about
+       12 uA to the specification's configuration and break its quiescent
+       row.
+     - binding row
+     - ldo_ref is off whenever PD_HV is high or its select is low. REFSEL
+       is latched while PD is high or RESET_N is low, and a change while
+       running waits for the next power-down.
+     - the specification's rows iq and pd with REFSEL low; rows
+       ldo:spec:iq_ref, pd_ref (REFSEL high), refsel_running_out and
+       refsel_running_ready (``wake_ref``); ``seq_tb``
    * - P3
      - Drawing the remaining cells would leave ideal capacitors in an LVS
        reference and faults that patch a schematic only.

@@ -29,16 +29,21 @@ set window_w 4.0
 set window_top_l 19.68
 set window_total_l [expr {32 * 23.17}]
 set window_segments 14
-set zero_l 1800
-set zero_segments 34
+set zero_l 1100
+set zero_segments 21
 set filter_w 0.35
 set filter_total_l [expr {36 * 500.0}]
 set filter_segments 84
 set filter_cap {nfet_01v8 20 20}
 set filter_cap_units 30
 set filter_cap_columns 3
-set cc_side 12
-set cc_nets {NZ N1}
+# MIMs {name side top bottom}: the Miller capacitor, and the core's capacitor
+# across R1B
+set mims {
+    {xcc 14 NZ N1}
+    {xcff 14 B VBG}
+}
+set mim_nets [concat {*}[lmap mim $mims {lrange $mim 2 3}]]
 
 # Emitter nets of the single unit Q1 and the eight units of Q2
 set pnp_emitters {A C}
@@ -50,7 +55,10 @@ set control_y 3.385
 set control_bar_y 5.885
 
 # Top ports, from the left
+# The spine starts at spine_x however narrow the left column is, so that the
+# top ports stay where the macro reaches them.
 set top_ports {VDDL SEL PD_HV PDB_HV VREF VREF_SEL VREF_INT VDD}
+set spine_x 197.56
 
 proc rect {layer x0 y0 x1 y1} {
     if {$::dry} {
@@ -406,7 +414,13 @@ set mirror_units {
     {XDM1 nfet_g5v0d10v5 8 4 VSS VSS VSS}
     {XMB2 nfet_g5v0d10v5 0.55 20 VBPR VDDR VBN}
     {XMBN nfet_g5v0d10v5 0.42 4 VBN VBN VSS}
-    {XMSV nfet_g5v0d10v5 1 1 SUP VBG VSS}
+}
+set sense_units {
+    {XML4 nfet_g5v0d10v5 0.42 0.5 LN3 TMR VSS}
+    {XML3 nfet_g5v0d10v5 0.42 0.5 FOOT FASTB_HV LN3}
+    {XMTR nfet_g5v0d10v5 1 0.5 TMR PD_HV VSS}
+    {XMTK nfet_g5v0d10v5 10 10 VSS TMR VSS}
+    {XMSV nfet_g5v0d10v5 0.42 4 SUP VBG VSS}
     {XMS5 nfet_g5v0d10v5 0.42 1 RUN SUP VSS}
 }
 set switch_units {
@@ -424,10 +438,6 @@ set switch_units {
     {XMF2_0 nfet_g5v0d10v5 10 0.5 VREF_INT FAST_HV FS}
     {XMF2_1 nfet_g5v0d10v5 10 0.5 VREF_INT FAST_HV FS}
     {XMF3 nfet_g5v0d10v5 1 0.5 FS FASTB_HV VTAP}
-    {XMTK nfet_g5v0d10v5 10 10 VSS TMR VSS}
-    {XMTR nfet_g5v0d10v5 1 0.5 TMR PD_HV VSS}
-    {XML3 nfet_g5v0d10v5 0.42 0.5 FOOT FASTB_HV LN3}
-    {XML4 nfet_g5v0d10v5 0.42 0.5 LN3 TMR VSS}
 }
 set bias_units {
     {XMB1 pfet_g5v0d10v5 4 4 VBPR VBPR VDDR}
@@ -439,7 +449,7 @@ set bias_units {
     {XM6_1 pfet_g5v0d10v5 4 4 N2 VBPR VDDR}
     {XMTC pfet_g5v0d10v5 0.42 12 TMR VBPR VDDR}
     {XMSI pfet_g5v0d10v5 0.42 20 A VBPR VDDR}
-    {XMSP pfet_g5v0d10v5 0.42 8 SUP VBPR VDDR}
+    {XMSP pfet_g5v0d10v5 0.42 2 SUP VBPR VDDR}
     {XMS3 pfet_g5v0d10v5 2 0.5 N2 RUN KS}
     {XMS6 pfet_g5v0d10v5 2 0.5 KS FAST_HV VDDR}
     {XMS4 pfet_g5v0d10v5 0.42 1 RUN SUP VDDR}
@@ -455,9 +465,9 @@ set supply_units {
     {XML2 pfet_g5v0d10v5 0.42 0.5 FOOT TMR VDD}
 }
 set isolation_units {
-    {XMI1 pfet_g5v0d10v5 4 0.5 ISO1 SUP VF}
-    {XMI2 pfet_g5v0d10v5 4 0.5 ISO2 PD_HV ISO1}
     {XMI3 pfet_g5v0d10v5 4 0.5 VREF_INT SELB_HV ISO2}
+    {XMI2 pfet_g5v0d10v5 4 0.5 ISO2 PD_HV ISO1}
+    {XMI1 pfet_g5v0d10v5 4 0.5 ISO1 SUP VF}
 }
 set selector_groups {
     {lvp VDDL {{XMN1 pfet_01v8 1 0.35 SELB SEL VDDL}}}
@@ -466,9 +476,10 @@ set selector_groups {
     {lvp WI {{XMP3 pfet_01v8 10 0.35 VREF_INT SELB WI} {XMP4 pfet_01v8 10 0.35 VREF_SEL SELB WI}}}
 }
 
-# Input pair, D ABBA BAAB D in one row: both sides have their centroid at the
-# row's middle. A units are M1 (gate B, drain N0), B units M2 (gate A, drain N1).
-set pair_pattern DABBABAABD
+# Input pair, D ABBA BAAB BAAB ABBA D in one row: both sides have their
+# centroid at the row's middle. A units are M1 (gate B, drain N0), B units M2
+# (gate A, drain N1).
+set pair_pattern DABBABAABBAABABBAD
 set pair_row {}
 set index 0
 foreach letter [split $pair_pattern {}] {
@@ -530,32 +541,49 @@ set zero_sections [list z [list [expr {double($zero_l) / $zero_segments}] N2 NZ 
 set filter_pattern D[string repeat f $filter_segments]D
 set filter_sections [list f [list [expr {$filter_total_l / $filter_segments}] VTAP VF 0]]
 
-# Amplifier MIM; its plates are strapped to the spine once the spine is placed.
-# Its bottom plate is metal3, so it stands midway between two pairs of left
-# ports, whose metal3 crosses the left column.
+# MIM column; the plates are strapped to the spine once the spine is placed.
+# A bottom plate is metal3, so the lowest MIM stands midway between two pairs
+# of left ports, whose metal3 crosses the left column, and the next ones stack
+# above it, clear of the strap under them.
 proc cap_block {row x0 y0} {
-    global cc_side cc_at control_y control_bar_y control_pitch
-    set half [expr {$cc_side / 2.0 + 0.93}]
-    set x [expr {$x0 + 1.0 + $half}]
+    global mims mim_at control_y control_bar_y control_pitch
+    set widest 0
+    foreach mim $mims {
+        set widest [expr {max($widest, [lindex $mim 1])}]
+    }
+    set x [expr {$x0 + 0.5 + $widest / 2.0 + 0.93}]
     set y [expr {($control_y + $control_bar_y + $control_pitch) / 2.0}]
+    set half [expr {[lindex $mims 0 1] / 2.0 + 0.93}]
     while {$y < $y0 + 1.0 + $half} {
         set y [expr {$y + $control_pitch}]
     }
-    set cc_at [list $x $y]
-    if {!$::dry} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side nx 1 ny 1]
-        getcell $cell child 0 0 parent ${x}um ${y}um
-        identify xcc
+    foreach mim $mims {
+        lassign $mim name side
+        set half [expr {$side / 2.0 + 0.93}]
+        if {[info exists top]} {
+            set y [expr {$top + 2.0 + $half}]
+        }
+        set mim_at($name) [list $x $y]
+        if {!$::dry} {
+            set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny 1]
+            getcell $cell child 0 0 parent ${x}um ${y}um
+            identify $name
+        }
+        set top [expr {$y + $side / 2.0 + 1.6}]
     }
-    return [list [expr {2.0 * $half + 2.0}] [expr {$y - $y0 + $half + 3.0}]]
+    return [list [expr {$widest + 2.86}] [expr {$top - $y0 + 3.0}]]
 }
 
 # Rows, the left column from the bottom
 # RS3 to RS5 stand at the left end of the lowest row, right under M3 to M5.
+# The start-up's devices and the window timer stand near the spine, at the
+# right of the bias group and in a ring of their own, to keep SUP, RUN and
+# TMR short. Wiring on SUP slows the start-up's sense node, and wiring on TMR
+# holds the window divider's foot on for longer than the timer was sized for.
 set rows [list \
     window [list [list res_array 1.0 $degeneration_pattern $degeneration_sections] [list res_array $window_w $window_pattern $window_sections] [list res_array 1.0 $zero_pattern $zero_sections]] \
-    nmos [list [list mos_row [list [list hvn VSS $mirror_units] [list hvn VSS $switch_units] [list hvp VREF_INT $isolation_units]]] [list mos_row $selector_groups]] \
-    pmos [list [list mos_row [list [list hvp VDDR $bias_units] [list hvp VDDR $pair_row] [list hvp VDD $supply_units]]]] \
+    nmos [list [list mos_row [list [list hvn VSS $mirror_units] [list hvn VSS $switch_units] [list hvp VREF_INT $isolation_units] [list hvp VDD $supply_units] [list hvn VSS $sense_units]]] [list mos_row $selector_groups]] \
+    pmos [list [list mos_row [list [list hvp VDDR $pair_row] [list hvp VDDR $bias_units]]]] \
     core [list [list res_array 1.0 $core_pattern $core_sections] [concat pnp_array $pnp_emitters] [list cap_block]]]
 set right_rows [list \
     filter [list [list res_array $filter_w $filter_pattern $filter_sections -1] [list cap_grid $filter_cap $filter_cap_units $filter_cap_columns VREF_INT VSS]]]
@@ -649,11 +677,11 @@ foreach net $left_ports {
     }
 }
 dict for {net count} $channel_count {
-    if {$count > 1 && [lsearch [concat $spine $top_ports $right_nets $cc_nets] $net] < 0} {
+    if {$count > 1 && [lsearch [concat $spine $top_ports $right_nets $mim_nets] $net] < 0} {
         lappend spine $net
     }
 }
-foreach net $cc_nets {
+foreach net $mim_nets {
     if {[lsearch [concat $spine $top_ports] $net] < 0} {
         lappend spine $net
     }
@@ -665,7 +693,7 @@ foreach net $right_nets {
 }
 lappend spine {*}$top_ports
 set spine_pitch 0.6
-set spine_left [expr {$left_width + 2.0}]
+set spine_left [expr {max($left_width + 2.0, $spine_x)}]
 set x $spine_left
 foreach net $spine {
     set column($net) $x
@@ -715,22 +743,24 @@ foreach channel [array names terms] {
     }
 }
 
-# Amplifier MIM straps
-# The top plate's strap leaves from its top edge, clear of the bottom plate's
+# MIM straps
+# A top plate's strap leaves from its top edge, clear of the bottom plate's
 # metal4 tab on the right.
-lassign $cc_nets cc_top cc_bottom
-lassign $cc_at cc_x cc_y
-set cc_half [expr {$cc_side / 2.0 + 0.93}]
-rect m3 $column($cc_bottom) [expr {$cc_y - 0.4}] [expr {$cc_x - $cc_half + 0.5}] [expr {$cc_y + 0.4}]
-via2 $column($cc_bottom) $cc_y
-column_reach $cc_bottom $cc_y
-set top_y [expr {$cc_y + $cc_side / 2.0 + 1.2}]
-rect m4 [expr {$cc_x - $cc_side / 2.0}] [expr {$cc_y + $cc_side / 2.0 - 0.5}] \
-    [expr {$cc_x + $cc_side / 2.0 - 1.5}] [expr {$top_y + 0.4}]
-rect m4 $column($cc_top) [expr {$top_y - 0.4}] [expr {$cc_x + $cc_side / 2.0 - 1.5}] [expr {$top_y + 0.4}]
-via3 $column($cc_top) $top_y
-via2 $column($cc_top) $top_y
-column_reach $cc_top $top_y
+foreach mim $mims {
+    lassign $mim name side plate_top plate_bottom
+    lassign $mim_at($name) x y
+    set half [expr {$side / 2.0 + 0.93}]
+    rect m3 $column($plate_bottom) [expr {$y - 0.4}] [expr {$x - $half + 0.5}] [expr {$y + 0.4}]
+    via2 $column($plate_bottom) $y
+    column_reach $plate_bottom $y
+    set top_y [expr {$y + $side / 2.0 + 1.2}]
+    rect m4 [expr {$x - $side / 2.0}] [expr {$y + $side / 2.0 - 0.5}] \
+        [expr {$x + $side / 2.0 - 1.5}] [expr {$top_y + 0.4}]
+    rect m4 $column($plate_top) [expr {$top_y - 0.4}] [expr {$x + $side / 2.0 - 1.5}] [expr {$top_y + 0.4}]
+    via3 $column($plate_top) $top_y
+    via2 $column($plate_top) $top_y
+    column_reach $plate_top $top_y
+}
 
 set jogs [expr {0.6 + 1.0 * [llength $top_ports]}]
 set cell_top [expr {max($left_top + $jogs, $right_top) + 1.0}]

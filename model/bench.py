@@ -227,7 +227,7 @@ xclamp PD_HV GATE EA_OUT OUT VSS ldo_clamp
 xpg VDDL VSS CLK PGTAP VREF PGOOD ldo_pgcomp
 """
     for index, (net, value) in enumerate(fit.wire_loads().items()):
-        net = "FB" if net == "FB_EA" else net
+        net = {"FB_EA": "FB", "VREF_SEL": "VREF"}.get(net, net)
         core += f"cw{index} {net} VSS {value}\n"
     core += ".ends\n"
     body = core + transistor_source(vdd, vddl).replace(f"VSUP vsup 0 dc {vdd} ac 1", f"VSUP vsup 0 dc {vdd}")

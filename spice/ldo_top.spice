@@ -46,10 +46,11 @@ cw_fb FB VSS 9f
 cw_fbea FB_EA VSS 8f
 cw_pgtap PGTAP VSS 3f
 cw_vbp VBP VSS 45f
-cw_vref VREF VSS 50f
+cw_vref VREF VSS 124f
+cw_vrefsel VREF_SEL VSS 144f
 cw_ramp RAMP VSS 20f
-cw_pdhv PD_HV VSS 37f
-cw_pdbhv PDB_HV VSS 9f
+cw_pdhv PD_HV VSS 150f
+cw_pdbhv PDB_HV VSS 69f
 .ends ldo_core
 
 .subckt ldo_top VDD VSS VDDL VREF OUT PD CLK RESET_N READY PGOOD REFSEL
@@ -57,6 +58,6 @@ cw_pdbhv PDB_HV VSS 9f
 xcore VDD VSS VDDL VREF OUT PD CLK PGOOD FB FB REF_SEL REF_FAST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_core
 xseq VDDL VSS CLK RESET_N PD PGOOD REFSEL READY REF_SEL REF_FAST ldo_seq
-cw_pgood PGOOD VSS 49f
+cw_pgood PGOOD VSS 54f
 cw_ready READY VSS 4f
 .ends ldo_top

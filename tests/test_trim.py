@@ -21,7 +21,7 @@ KNOWN_TEMPERATURE = 85.0
 
 
 def linear_reference(offset, step=0.003):
-    return lambda code: 1.2 + offset + step * (code - trim.MIDDLE)
+    return lambda code: trim.TARGET + offset + step * (code - trim.MIDDLE)
 
 
 def nearest(reference):
@@ -54,7 +54,8 @@ def test_search_measures_the_middle_code_first_and_no_code_twice(offset):
 
 
 def test_search_takes_the_code_above_when_nearer():
-    # the successive approximation stops at 13 (1.198 V), and 14 (1.201 V) is nearer
+    # the successive approximation stops at 13 (2 mV under the target), and 14
+    # (1 mV over it) is nearer
     measure, seen = recorder(linear_reference(0.007))
     assert trim.search(measure) == 14
     assert seen == [16, 8, 12, 14, 13]
@@ -94,13 +95,13 @@ def test_replay_refuses_a_short_or_long_run():
 # Recorded run
 
 def test_known_run_gives_its_code_and_figures():
-    # the successive approximation ends at 11, and 12 (its third trial, 32 uV
-    # over 1.2 V) is nearer
+    # the successive approximation ends at 11 (0.9 mV under the target), and
+    # 12 (its third trial, 1.5 mV over it) is farther
     result = trim.figures(trim.read_log(KNOWN), KNOWN_VDDL, KNOWN_TEMPERATURE)
-    assert result["trim_code"] == 12
-    assert result["ref_untrimmed"] == pytest.approx(1.209530, abs=1e-6)
-    assert result["ref_trimmed"] == pytest.approx(1.196254, abs=1e-6)
-    assert result["vout_trimmed"] == pytest.approx([1.496682, 1.495490], abs=1e-6)
+    assert result["trim_code"] == 11
+    assert result["ref_untrimmed"] == pytest.approx(1.213391, abs=1e-6)
+    assert result["ref_trimmed"] == pytest.approx(1.196343, abs=1e-6)
+    assert result["vout_trimmed"] == pytest.approx([1.496225, 1.495006], abs=1e-6)
     assert result["operating_points"] == 7
 
 
@@ -158,8 +159,8 @@ def bench(*arguments):
 def test_bench_prints_the_known_figures():
     result = bench("--log", str(KNOWN))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["trim_code = 12", "ref_trimmed = 1.196254", "ref_untrimmed = 1.209530",
-                                          "vout_trimmed = 1.496682", "vout_trimmed = 1.495490"]
+    assert result.stdout.splitlines() == ["trim_code = 11", "ref_trimmed = 1.196343", "ref_untrimmed = 1.213391",
+                                          "vout_trimmed = 1.496225", "vout_trimmed = 1.495006"]
 
 
 @pytest.mark.parametrize("log", [GARBLED, CASES / "trim_absent.log"])
@@ -179,7 +180,7 @@ def behavioural_deck(offset, vddl=1.8):
 {trim.trim_sources()}
 XDUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT core
 .subckt core TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT
-BREF VREF_INT 0 V = {1.2 + offset:.6f} + 0.003 * ({code} - {trim.MIDDLE})
+BREF VREF_INT 0 V = {trim.TARGET + offset:.6f} + 0.003 * ({code} - {trim.MIDDLE})
 BOUT OUT 0 V = 1.25 * v(VREF_INT)
 .ends
 ILNA OUT 0 0

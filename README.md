@@ -12,32 +12,36 @@ bedrock-rail is a 1.5 V low-dropout regulator hard macro on SKY130 for the LNA o
            + start-up) NMOS mirror ->follower                  deep n-well = VDD)
              | VBP      ^  ^   ^  EA_OUT          ^              | source
              +----------+  |   | FB               | clamps       OUT --+-- ldo_cout (MIM)
-             |   VREF -----+   |                  |                    |
-             |  (10 kohm)  | RAMP                 |                    |
+             |  VREF_SEL --+   |                  |                    |
+             |    ^        | RAMP                 |                    |
+             |  ldo_ref: VREF pin (REFSEL low) or bandgap, 5-bit trim, 97 Hz filter
+             |    ^ SEL, FAST, TRIM[4:0] through seven ldo_ls   |      |
              +-> ldo_softstart (one bias unit into 3.2 pF)             |
                            |   +---- FB tap <-----+------- ldo_div ----+ (res_high_po string,
                            |   +---- PG tap <------------- ldo_div       feed-forward MIM)
                            v   v
                       ldo_pgcomp (VDDL, StrongARM, 32 MHz) --PGOOD--> ldo_seq (hd cells) --> READY
+                      (compares with VREF_SEL)           REFSEL --> latch --> SEL; window --> FAST
   PD --> ldo_ls --> PD_HV, PDB_HV: kill bias, reset RAMP, clamp GATE and EA_OUT, discharge OUT (ldo_clamp)
 ```
 
-The soft start's ramp enters the error amplifier through a second input device beside the VREF device, so the lower of VREF and the ramp leads and the VREF pin drives only gates. The ramp rises from one bias unit into 3.2 pF and passes VREF about 1.9 us after the bias starts at tt, so READY, which waits 16 clocks after PGOOD, comes once OUT has settled.
+The soft start's ramp enters the error amplifier through a second input device beside the VREF device, so the lower of VREF and the ramp leads and the VREF pin drives only gates. REFSEL chooses the reference for both the amplifier and the comparator: low takes the VREF pin through a thin-oxide switch (the specification's configuration, in which ldo_ref draws nothing), high takes ldo_ref's trimmed bandgap. The sequencer latches REFSEL while PD is high or RESET_N is low, and with it high opens a bypass window across the reference's filter from 2.0 to 4.0 us after PD release, before it counts the 16 PGOOD samples. The ramp rises from one bias unit into 3.2 pF and passes VREF about 1.9 us after the bias starts at tt, so READY, which waits 16 clocks after PGOOD, comes once OUT has settled.
 
 ### Floorplan
 
-The macro is 316.7 by 261.4 um (82,780 um2, aspect 1.21). Every pin is on the bottom edge, in the order of the ports table. Three rows of cells stand over a bottom channel, with routing channels (A and B) between the rows and one on the right, which takes CLK, PGOOD and VDDL up to the comparator:
+The macro is 754.3 by 276.4 um (208,460 um2, aspect 2.73). Every pin is on the bottom edge, in the order of the ports table. Three rows of cells stand over a bottom channel, with routing channels (A and B) between the rows and one on the right, which takes CLK, PGOOD and VDDL up to the comparator. The on-chip reference stands in a column of its own on the right: the verticals of its inputs, the seven level shifters of SEL, FAST and TRIM stacked at a 21 um pitch with their outputs running straight into ldo_ref, and ldo_ref itself (372.9 by 232.4 um, of which its 97 Hz filter takes about 38 %):
 
 ```
- +-----------------------------------------------------------------------------+
- | ldo_div (resistor string,            | ldo_pgcomp  | ldo_softstart      |  |
- |  feed-forward MIM above it)          |             |                    | r|
- |== B: VDD, VSS (metal5); EA_OUT, GATE, VBP, RAMP, VREF, FB (metal2) ======| i|
- | ldo_buf        | ldo_clamp | ldo_ea (pair, MIMs, mirror) | ldo_ls        | g|
- |== A: VDD, VSS (metal5); GATE, VBP, PD_HV, PDB_HV, PD, VDDL, VREF ========| h|
- | ldo_pass  | ldo_cout     | ldo_bias        | ldo_seq (routed)           | t|
- |== bottom: VSS bus, divider sense, VREF, VDDL, logic return, CLK, PGOOD ===|  |
- +-VDD--VSS--VDDL--VREF-------OUT--------------PD--CLK--RESET_N--READY--PGOOD---+
+ +-----------------------------------------------------------------------------+----------------------------------------+
+ | ldo_div (resistor string,            | ldo_pgcomp  | ldo_softstart      |  |  tracks to ldo_ref's top-edge ports    |
+ |  feed-forward MIM above it)          |             |                    | r| i  T4 ls +---------------------------+ |
+ |== B: VDD, VSS (metal5); EA_OUT, GATE, VBP, RAMP, VREF_SEL, FB ==========| i| n  T3 ls | ldo_ref: core resistors   | |
+ | ldo_buf        | ldo_clamp | ldo_ea (pair, MIMs, mirror) | ldo_ls        | g| p  T2 ls |  and PNPs, amplifier,     | |
+ |== A: VDD, VSS (metal5); GATE, VBP, PD_HV, PDB_HV, PD, VDDL, VREF_SEL ===| h| u  T1 ls |  switches | filter RF and  | |
+ | ldo_pass  | ldo_cout     | ldo_bias        | ldo_seq (routed)           | t| t  T0 ls |  selector | MOS capacitor  | |
+ |                                                                         |  | s FAST ls|                           | |
+ |== bottom: VSS bus, divider sense, VREF, VDDL, logic return, CLK, PGOOD ===|  | SEL ls +---------------------------+ |
+ +-VDD--VSS--VDDL--VREF-------OUT--------------PD--CLK--RESET_N--READY--PGOOD--REFSEL---TRIM0..4----------------------------+
 ```
 
 VDD and OUT reach ldo_pass on 8 um metal4 straps at its two sides. The divider's top is joined to OUT at the OUT pin by a wire of its own up the left side, so the strap's drop is inside the loop. The analog cells and the sequencer return to the one VSS pin on separate metal, and a substrate ring runs round the whole macro.
