@@ -32,11 +32,10 @@ CREADY READY 0 10f
 
 .control
 save v(out) v(ready) v(pgood) v(vddl) v(xdut.xcore.gate) v(vref)
-* The comparator regenerates in well under a nanosecond, and with the
-* default tolerances ngspice steps over the decision and latches the wrong
-* side (at ff_hot even with a 0.25 ns step). Tighter tolerances give the
-* same threshold as a 0.05 ns step.
-option reltol=1e-4 trtol=1
+* The comparator's threshold needs ngspice's tight tolerances (pgthresh),
+* but a wake does not: at tt and ff_hot, READY, OUT and their times came out
+* the same with the default tolerances as with reltol 1e-4 and trtol 1, in
+* a third of the time, so the whole-circuit wakes keep the defaults.
 tran 0.25n 15u 0 0.5n
 let t_release = 0.5u
 let threshold = v(vddl)[0]/2

@@ -31,8 +31,7 @@ CREADY READY 0 10f
 
 .control
 save v(out) v(ready) v(vddl) v(xdut.xcore.ramp) v(vref)
-* same tolerances as the other clocked benches, for the comparator
-option reltol=1e-4 trtol=1
+* ngspice's default tolerances, as in the wake bench
 tran 0.25n 9u 0 0.5n
 let threshold = v(vddl)[0]/2
 meas tran ramp_min min v(xdut.xcore.ramp) from=1.05u to=1.12u

@@ -38,7 +38,7 @@ CREADY READY 0 10f
 
 .control
 save v(out) v(ready) v(vddl) v(xdut.xcore.vref_int)
-option reltol=1e-4 trtol=1
+* ngspice's default tolerances, as in the wake bench
 tran 0.25n 7.1u 0 0.5n
 let t_release = 0.601u
 let threshold = v(vddl)[0]/2

@@ -363,6 +363,100 @@ within about 50 ns, and the VREF pin dips by up to 84 to 119 mV for some
 the same pair. Both come from the VREF device's gate charge behind the
 bench's 10 kohm source.
 
+On-chip reference
+-----------------
+
+With REFSEL high the regulator follows ldo_ref, a bandgap on the kit's
+vertical PNPs, instead of the VREF pin. Its core is a Kuijk cell: Q1 (one
+unit) and Q2 (eight units) in a 3 by 3 common centroid with a ring of
+dummies, a PMOS amplifier (8 + 8 units of 10/4 um in one common-centroid
+row) that forces its two branches equal, and a follower that drives VBG.
+The kit's PNPs put the zero-temperature-coefficient point near 1.23 V, so a
+divider takes VTAP = 1.2 V off VBG. Five binary segments at the foot of the
+PTAT branch, each shorted by a 5 V switch, set the code; a higher code
+raises the output by about 2.4 mV (1.8 mV at ss_cold, 2.9 mV at ff_hot).
+VTAP reaches VREF_INT through a 16.4 Mohm res_high_po and about 100 pF of
+thin-oxide gate capacitance, a pole near 97 Hz, because the PNPs' flicker
+noise would otherwise dominate from 100 Hz up. Thin-oxide PMOS switches,
+driven from VDDL, connect VREF_SEL to either the VREF pin or VREF_INT.
+
+The reference is powered down whenever PD is high or REFSEL is low, so the
+specification's configuration carries none of its current. Its filter
+capacitor is isolated while it is off and keeps its charge through a short
+power-down. After each PD release the sequencer opens a bypass window from
+2.0 to 4.0 us, in which a second divider of the same ratio at 1.6 kohm
+charges the capacitor, and READY counts its 16 PGOOD samples only after the
+window has closed, so power-good never judges OUT against a reference that
+is still rising. A 20 nA injection into Q1 removes the core's zero-current
+state, and a kick driven by a level detector on VBG speeds its start.
+
+The trim code is found at 27 C on each part, as a production trim would
+(``trim`` bench: a successive-approximation search in one ngspice run of
+the analog core). It aims 2.8 mV over 1.2 V, because a part trimmed to
+1.2 V reads about 3 mV low at both ends of the temperature range, and so
+centres the bandgap's curvature.
+
+.. image:: reference.png
+   :alt: The reference against temperature at each corner, trimmed and untrimmed, and the codes found
+
+ldo_ref alone, on its extraction (``signoff run signoff/ldo_analog.toml``
+benches ``ref_out``, ``ref_settle`` and ``ref_noise``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREF_INT at code 16, untrimmed
+     - 1.176 to 1.224 V
+     - 1.1998 V
+     - 1.1979 V
+     - 1.1967 V
+   * - VREF_INT at code 0 / code 31
+     -
+     - 1.1644 / 1.2385 V
+     - 1.1706 / 1.2279 V
+     - 1.1543 / 1.2430 V
+   * - Step per code
+     -
+     - 2.39 mV
+     - 1.85 mV
+     - 2.86 mV
+   * - Supply current, on / off (PD high)
+     -
+     - 11.9 uA / 35 pA
+     - 8.4 uA / 27 pA
+     - 15.7 uA / 0.23 nA
+   * - Filter capacitor's error at the window's end, cold start
+     - at most 0.5 %
+     - 0.075 %
+     - 0.053 %
+     - 0.077 %
+   * - Largest move of the capacitor through a 100 ns PD pulse
+     - at most 5 mV
+     - 1.80 mV
+     - 2.43 mV
+     - 2.03 mV
+   * - Noise at VREF_SEL, 100 Hz to 1 MHz
+     - at most 35 uVrms
+     - 22.1 uVrms
+     - 21.9 uVrms
+     - 23.2 uVrms
+   * - Supply rejection at VREF_SEL, 1 MHz / 1 kHz
+     - at least 50 dB at 1 MHz
+     - 71.8 / 67.7 dB
+     - 70.2 / 67.4 dB
+     - 73.8 / 67.1 dB
+
+@@REFERENCE_MODE@@
+
+The model (``model/ldo_model.va``) takes the VREF pin only: with REFSEL
+high it has no reference block of its own, and the reference's output,
+noise and start are judged on transistors alone.
+
 Model
 -----
 

@@ -619,7 +619,9 @@ viafield 2 4 [expr {[mid $vss_x] - 2.0}] [expr {$low(LVSS) - 0.8}] [expr {[mid $
 
 # The reference column. Verticals on metal3 stand between the rows and the
 # level shifters, one a net; horizontals cross them on metal2.
-set verticals {VREF_SEL VREF PDB_HV PD_HV T0 T1 T2 T3 T4 FAST SEL VDDL}
+# The static TRIM lines stand between the reference's lines and the
+# power-down lines, which swing 3.3 V at each PD edge.
+set verticals {VREF_SEL VREF T0 T1 T2 T3 T4 PDB_HV PD_HV FAST SEL VDDL}
 foreach net $verticals {
     set zx($net) [expr {$zone + 1.5 * [lsearch $verticals $net]}]
 }
@@ -627,8 +629,8 @@ foreach net $verticals {
 # tracks over ldo_ref, one a top-edge port, the leftmost port lowest
 set ref_top [expr {max([top xref], [top xls_T4] + 1.5)}]
 set tracks {VDDL SEL PD_HV PDB_HV VREF VREF_SEL}
-foreach net $tracks {
-    set overref($net) [expr {$ref_top + 2.0 + 1.5 * [lsearch $tracks $net]}]
+foreach {net offset} {VDDL 2.0 SEL 3.5 PD_HV 5.0 PDB_HV 6.5 VREF 10.0 VREF_SEL 11.5} {
+    set overref($net) [expr {$ref_top + $offset}]
 }
 foreach net $tracks {
     set box [terminal xref $net]
@@ -677,7 +679,7 @@ foreach name $ref_controls {
     rect m3 [x0 $box] [y0 $box] [x1 $box] $y
     via 3 $vdd_riser $y
 }
-set vdd_top [expr {$ref_top + 2.0 + 1.5 * [llength $tracks] + 1.5}]
+set vdd_top [expr {$overref(VREF_SEL) + 3.0}]
 vw m4 $vdd_riser $bottom $vdd_top 2.0
 lassign $stripeA(VDD) y0 y1
 rect m4 [expr {[right xss] - 2.0}] $y0 $vdd_riser $y1

@@ -179,11 +179,11 @@ Every pin sits on the macro's bottom edge (y = 0 to 1 um), from left to right in
 | READY | output | VDDL | high once PGOOD has held for 16 clocks after wake (on the on-chip reference, also once its filter's bypass window has ended), cleared only by PD or RESET_N | metal3, x 255.0 to 256.0 um |
 | PGOOD | output | VDDL | power-good (OUT above 95 % of nominal), latched every clock | metal3, x 261.9 to 262.9 um |
 | REFSEL | input | VDDL | reference select: low takes the VREF pin, high the on-chip reference; taken while PD is high or RESET_N is low | metal3, x 268.8 to 269.8 um |
-| TRIM0 | input | VDDL | on-chip reference trim code, bit 0 (static) | metal3, x 323.8 to 324.8 um |
-| TRIM1 | input | VDDL | trim code, bit 1 | metal3, x 325.3 to 326.3 um |
-| TRIM2 | input | VDDL | trim code, bit 2 | metal3, x 326.8 to 327.8 um |
-| TRIM3 | input | VDDL | trim code, bit 3 | metal3, x 328.3 to 329.3 um |
-| TRIM4 | input | VDDL | trim code, bit 4 | metal3, x 329.8 to 330.8 um |
+| TRIM0 | input | VDDL | on-chip reference trim code, bit 0 (static) | metal3, x 320.8 to 321.8 um |
+| TRIM1 | input | VDDL | trim code, bit 1 | metal3, x 322.3 to 323.3 um |
+| TRIM2 | input | VDDL | trim code, bit 2 | metal3, x 323.8 to 324.8 um |
+| TRIM3 | input | VDDL | trim code, bit 3 | metal3, x 325.3 to 326.3 um |
+| TRIM4 | input | VDDL | trim code, bit 4 | metal3, x 326.8 to 327.8 um |
 
 ## Integrating the macro
 
