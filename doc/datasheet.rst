@@ -8,12 +8,13 @@ rejection at 1 MHz with 8 mA of load, with no capacitor off the chip. The
 pass device is a 5 V NMOS source follower whose source is the output, in an
 isolated p-well tied to OUT. A radio power controller switches the macro off
 between bursts with PD, and a small sequencer raises READY once power-good
-has held for 16 cycles of the 32 MHz clock.
+has held for 16 cycles of the 32 MHz clock. With REFSEL high the regulator
+follows its own trimmed bandgap instead of the VREF pin.
 
 .. image:: macro_layout.png
    :alt: The macro: every drawn cell and the routed sequencer
 
-Every analog cell is drawn, and the macro (316.7 by 261.4 um) is assembled
+Every analog cell is drawn, and the macro (754.3 by 275.7 um) is assembled
 from them and the sequencer's routed layout, with every pin on its bottom
 edge. The whole-circuit benches simulate every cell's extracted netlist
 inside the hand-written top level, with the routed sequencer's own netlist
@@ -44,7 +45,8 @@ Ports
    * - VREF
      - input
      - analog
-     - 1.2 V reference, driven through 10 kohm; loaded by gates only
+     - 1.2 V reference, driven through 10 kohm; loaded by gates only, through
+       a thin-oxide switch, and unused with REFSEL high
    * - OUT
      - output
      - 1.5 V
@@ -64,12 +66,24 @@ Ports
    * - READY
      - output
      - VDDL
-     - high once PGOOD has held for 16 clocks after wake; cleared only by PD
-       or RESET_N
+     - high once PGOOD has held for 16 clocks after wake (with REFSEL high,
+       16 clocks after the reference's bypass window); cleared only by PD or
+       RESET_N
    * - PGOOD
      - output
      - VDDL
      - OUT above 95 % of nominal, latched every clock
+   * - REFSEL
+     - input
+     - VDDL
+     - low: the VREF pin (the specification's configuration); high: the
+       on-chip reference. Taken while PD is high or RESET_N is low, and held
+       while the regulator runs
+   * - TRIM0 to TRIM4
+     - input
+     - VDDL
+     - the on-chip reference's trim code, TRIM0 the least significant bit;
+       static, read only with REFSEL high
 
 Operating conditions
 --------------------
@@ -394,7 +408,11 @@ The trim code is found at 27 C on each part, as a production trim would
 (``trim`` bench: a successive-approximation search in one ngspice run of
 the analog core). It aims 2.8 mV over 1.2 V, because a part trimmed to
 1.2 V reads about 3 mV low at both ends of the temperature range, and so
-centres the bandgap's curvature.
+centres the bandgap's curvature. The search reads the reference's own node,
+which the macro does not bring out; a tester would search on OUT, which is
+1.25 times the reference plus the loop's own offset (OUT spreads 1.4958 to
+1.5031 V over mismatch on the VREF pin), so a trim on OUT carries that
+offset into the reference.
 
 .. image:: reference.png
    :alt: The reference against temperature at each corner, trimmed and untrimmed, and the codes found
@@ -660,20 +678,32 @@ The macro
 (2026-12-25): DRC in both decks, LVS against ldo_top with every leaf and the
 routed sequencer's own netlist (its tap and fill cells included, the wire
 loads left out), the LEF abstract, and OUT on the extracted macro at 0 and
-8 mA: 1.4990 to 1.4999 V at tt, 1.4992 to 1.4998 V at ss_cold and 1.4989 to
-1.5001 V at ff_hot (limit 1.455 to 1.545 V). The macro is 316.7 by
-261.4 um (82,780 um2, aspect 1.21), with every pin on its bottom edge. The
-cells fill 46 % of it; the channels between the rows were kept wide for this
-first assembly, and the right ends of the rows are empty.
+8 mA (@@MACRO_VOUT@@, limit 1.455 to 1.545 V). The macro is 754.3 by
+275.7 um (207,960 um2, aspect 2.74), with every pin on its bottom edge. The
+regulator's rows take the left 316.7 um; the on-chip reference's column,
+its seven level shifters and ldo_ref (372.9 by 231.7 um, about 38 % of it
+the 97 Hz filter), takes the rest. A filter capacitor stacked in MIM over
+the MOS capacitor, or the reference placed above the rows, would bring the
+aspect nearer one; neither is drawn yet.
 
 Sequencer
 ---------
 
 ldo_seq goes through the kit's stock OpenROAD flow on sky130hd (a 50 by
-50 um die, 32 MHz clock). The clock pin drives the eight flops with no tree,
-READY leaves through a buf_2, and two dlygate4sd3_1 add hold delay on PD
-and on the flops' clear. The whole-circuit benches and the macro's LVS use the routed block's
-own netlist, tap and fill cells included. The ``seq_flow`` bench times each
+50 um die, 32 MHz clock) with single-drive cells only. It has twelve flops
+and one latch: two synchronise the release of PD and RESET_N, one samples
+PGOOD, one holds READY, and one 8-bit counter first times the reference's
+bypass window (its bit 6 is REF_FAST, from 64 to 128 clocks after the
+release, and bit 7 ends the window) and then counts PGOOD samples in its
+low four bits. With REFSEL low the window is skipped and READY comes
+exactly as before, 16 samples after the synchroniser. The latch holds
+REFSEL while the flops run and is open while PD is high or RESET_N is
+low. The clock pin drives the flops with no tree, the clear reaches them
+through two x1 buffers, and the outputs leave unbuffered; the removal
+checks of PD and RESET_N are waived, because every flop but the
+synchroniser's first already holds its reset value when the clear lets go.
+The whole-circuit benches and the macro's LVS use the routed block's own
+netlist, tap and fill cells included. The ``seq_flow`` bench times each
 Liberty corner alone on the routed design with 5 % derate.
 
 .. list-table::

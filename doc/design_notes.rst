@@ -469,9 +469,25 @@ A larger sequencer made every clocked bench slower
    about 850 transistors against 8 flops and 364. A 1.5 us slice of the
    wake bench took 179 s with it against 64 s with the old one, with the
    same number of timepoints: twice the device evaluation and five times
-   the netlist expansion. The window timer is now a plain counter whose
-   bits give the window, and the qualification count waits for the window
-   instead of a flag of its own.
+   the netlist expansion. One counter now times the window (its bit 6 is
+   REF_FAST, its bit 7 the window's end) and then counts PGOOD samples in
+   its low four bits, the flow uses single-drive cells only, and the
+   removal checks of PD and RESET_N are waived (every flop but the
+   synchroniser's first already holds its reset value when clear_n lets
+   go): 12 flops, the latch and 492 transistors. A slice with 11 flops took
+   92 s.
+
+Whole-circuit wakes four times as long
+   With ldo_ref's extraction (381 devices and 1651 capacitors) and the
+   larger sequencer, one 15 us wake at tt took 27 to 30 minutes on one core
+   with reltol 1e-4 and trtol 1, against about 6 minutes before. A 1.5 us
+   slice took 188 s with ldo_ref and its seven level shifters and 113 s
+   without them. With ngspice's default tolerances the same wake took
+   11 minutes at tt and at ff_hot, and READY, OUT, the settling time and
+   every other figure came out the same (t_ready 3.8859 and 2.792 us,
+   t_settle 3.4249 and 2.2908 us); the maximum step (0.5, 1 or 2 ns) made
+   no difference. The five whole-circuit wakes use the defaults; pgthresh,
+   which measures the comparator's threshold, keeps the tight ones.
 
 Untrimmed spread on the cell alone
    ``ref_out`` on ldo_ref alone gave an untrimmed sigma of 4.9 mV over 10
@@ -481,6 +497,52 @@ Untrimmed spread on the cell alone
    After a trim at 27 C the residual at -40 and 85 C is proportional to the
    untrimmed error, as a PTAT trim leaves from an error that is constant in
    temperature, and 3 of 20 values fell under 1.194 V at tt.
+
+Trim residual from the amplifier's offset
+   A threshold shift of 1 mV moves VREF_INT by 9.0 mV for each input
+   device and by 1.25 mV for each mirror device; the pair gave 12.1 mV of
+   the 11.7 mV sigma over 40 samples, everything else 1.2 mV. Doubling the
+   pair to 8 + 8 units of 10/4 um brought the untrimmed sigma in the whole
+   regulator to 12.4 mV, and 2 of 20 trimmed values per corner still fell
+   0.2 to 0.9 mV under 1.194 V at 85 C. A pair of 640 um2 or more coupled
+   its tail into B at release and stalled the start. The search now aims
+   2.8 mV over 1.2 V at 27 C, which centres the curvature (a nominal part
+   trimmed to 1.2 V reads 2.9 mV low at -40 C and 3.3 mV low at 85 C), and
+   every trimmed value lies within 1.1948 to 1.2052 V at the three corners
+   on the extraction (``trim``, 10 samples).
+
+An amplifier loop bench that hid an unstable loop
+   The reference amplifier's loop bench kept the supply's AC source from
+   the noise bench it was copied from, so the supply injection mixed into
+   the loop gain and the bench read 62 degrees of margin. The true margins
+   were 35 to 44 degrees and 3.2 to 4.0 dB; RZ (1800 to 1100 um) and CC
+   (12 to 14 um square) now give 54 to 62 degrees and 9.6 to 10.9 dB.
+
+A core that fell back to zero on its extraction
+   With the larger pair, the gate capacitance behind R1A and R1B made node A
+   follow VBG about 2.5 times faster than B, so after each kick the
+   amplifier read VBG as too high and drove it to zero; on the extraction
+   the ss_cold core started only after the bypass window had closed (the
+   capacitor read 0.004 V at its end). A 0.4 pF MIM from VBG to B (CFF), a
+   weaker detector (MSV 0.42/4 um) and the start-up devices moved next to
+   the cell's spine (SUP from 119 to 53 fF, RUN from 88 to 30 fF) start it
+   in time at every corner, and CFF also stops a 1 MHz ring of VBG at
+   ff_hot.
+
+A held latch with no DC solution
+   The macro's operating point read OUT at 1.4544 V at tt: with RESET_N high
+   and PD low the sequencer's REFSEL latch holds, and the operating point
+   settled with it set, so the macro ran on the untrimmed reference at code
+   0. Every bench that starts from an operating point with PD low now holds
+   RESET_N low there, which keeps the latch open and takes REFSEL as
+   driven.
+
+Power-down lines coupled onto VREF
+   In the wake at tt the VREF pin jumped 14.7 mV at PD release against the
+   5 mV row, up from 2.55 mV: inside ldo_ref, PD_HV and PDB_HV ran beside
+   VREF (4.6 and 3.8 fF). ldo_ref's routing keeps them apart, and in the
+   macro the static TRIM lines stand between the reference's verticals and
+   the power-down lines, with 3.5 um between their tracks over ldo_ref.
 
 A trim search through the sequencer
    With ldo_top in its deck, every operating point of the trim search fell

@@ -60,6 +60,13 @@ set control_bar_y 5.885
 set top_ports {VDDL SEL PD_HV PDB_HV VREF VREF_SEL VREF_INT VDD}
 set spine_x 197.56
 
+# Nets kept clear of the control lines
+# PD_HV and PDB_HV swing 3.3 V in a few ns at every PD edge, and VREF is a
+# 10 kohm node in the macro. These nets take the channel slots farthest from
+# the left ports' metal3, and a VSS column and jog run between them and the
+# control ports' columns and jogs.
+set quiet_nets {VREF VREF_SEL}
+
 proc rect {layer x0 y0 x1 y1} {
     if {$::dry} {
         return
@@ -174,17 +181,30 @@ proc mos_row {row x0 y0 groups} {
         foreach unit $units {
             lassign $unit name model w l drain gate source
             set xc [expr {$xd + $l / 2.0 + 0.29}]
-            place $name sky130_fd_pr__$model $xc $yc [list w $w l $l nf 1 guard 0]
             set strip [expr {$l / 2.0 + 0.145}]
-            term $row.lo $drain [expr {$xc - $strip}] $yc
-            term $row.lo $source [expr {$xc + $strip}] $yc
             set bar [expr {$yc + $w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
             rect m1 [expr {$xc - 0.16}] [expr {$bar - 0.115}] [expr {$xc + 0.16}] [expr {$bar + 0.44}]
-            # The lower gate contact of a thin device is under metal1's
-            # minimum area on its own, so it gets a pad as well.
-            set low_bar [expr {2.0 * $yc - $bar}]
-            rect m1 [expr {$xc - 0.16}] [expr {$low_bar - 0.3}] [expr {$xc + 0.16}] [expr {$low_bar + 0.115}]
             term $row.hi $gate $xc [expr {$bar + 0.25}]
+
+            # A switch on a quiet net has no lower gate contact, and its
+            # terminals leave from the strips' lower ends, so that its wiring
+            # adds little to the device's own gate to drain capacitance. The
+            # generator moves a device without that contact down, hence the
+            # shift.
+            if {[lsearch $::quiet_nets $drain] >= 0 || [lsearch $::quiet_nets $source] >= 0} {
+                set shift [expr {[string match *pfet* $model] ? 0.18 : 0.155}]
+                place $name sky130_fd_pr__$model $xc [expr {$yc + $shift}] [list w $w l $l nf 1 guard 0 botc 0]
+                set term_y [expr {$yc - $w / 2.0 + 0.25}]
+            } else {
+                place $name sky130_fd_pr__$model $xc $yc [list w $w l $l nf 1 guard 0]
+                # The lower gate contact of a thin device is under metal1's
+                # minimum area on its own, so it gets a pad as well.
+                set low_bar [expr {2.0 * $yc - $bar}]
+                rect m1 [expr {$xc - 0.16}] [expr {$low_bar - 0.3}] [expr {$xc + 0.16}] [expr {$low_bar + 0.115}]
+                set term_y $yc
+            }
+            term $row.lo $drain [expr {$xc - $strip}] $term_y
+            term $row.lo $source [expr {$xc + $strip}] $term_y
             set xd [expr {$xc + $l / 2.0 + 0.29 + 1.0}]
         }
         set ring_right [expr {$xd + 0.7}]
@@ -610,6 +630,37 @@ proc is_right {channel} {
     return [expr {[lsearch [dict keys $::right_rows] [lindex [split $channel .] 0]] >= 0}]
 }
 
+# Slots of the quiet nets: farthest from every left port's metal3 line
+proc quiet_order {channel nets} {
+    global quiet_nets control_names control_pitch control_y control_bar_y channel_y track_pitch
+    set quiet [lmap net $nets {expr {[lsearch $quiet_nets $net] >= 0 ? $net : [continue]}}]
+    if {[llength $quiet] == 0 || [is_right $channel]} {
+        return $nets
+    }
+    set lines {}
+    for {set k 0} {$k < [llength $control_names]} {incr k} {
+        lappend lines [expr {$control_y + $k * $control_pitch}] [expr {$control_bar_y + $k * $control_pitch}]
+    }
+    set slots {}
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        set y [expr {$channel_y($channel) + 0.6 + $i * $track_pitch}]
+        lappend slots [list $i [tcl::mathfunc::min {*}[lmap line $lines {expr {abs($y - $line)}}]]]
+    }
+    set best [lsort -integer [lmap slot [lrange [lsort -real -decreasing -index 1 $slots] 0 [llength $quiet]-1] {lindex $slot 0}]]
+    set others [lmap net $nets {expr {[lsearch $quiet $net] < 0 ? $net : [continue]}}]
+    set order {}
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        set k [lsearch $best $i]
+        if {$k >= 0} {
+            lappend order [lindex $quiet $k]
+        } else {
+            set others [lassign $others net]
+            lappend order $net
+        }
+    }
+    return $order
+}
+
 proc channel_height {channel} {
     set n [llength [channel_nets $channel dry_terms]]
     set pitch [expr {[is_right $channel] ? $::right_pitch : $::track_pitch}]
@@ -653,9 +704,9 @@ set left_width [expr {$left_width + 1.0}]
 # Nets seen in more than one channel, and the ports, get a metal2 column. The
 # left ports' columns come first, so that their metal3 from the left edge ends
 # before any other column. The right column's nets come after the amplifier
-# MIM's, and the top ports' columns come last. The top ports leave their
-# columns on metal3 over the left column, each one higher than the one before,
-# so that no two cross.
+# MIM's, and the top ports' columns come last, with a VSS shield column just
+# before the quiet nets'. The top ports leave their columns on metal3 over the
+# left column, each one higher than the one before, so that no two cross.
 set left_ports {}
 foreach name $control_names {
     lappend left_ports ${name}_HV ${name}B_HV
@@ -691,7 +742,14 @@ foreach net $right_nets {
         lappend spine $net
     }
 }
-lappend spine {*}$top_ports
+foreach net $top_ports {
+    if {$net eq [lindex $quiet_nets 0]} {
+        lappend spine shield
+    }
+    if {[dict exists $channel_count $net]} {
+        lappend spine $net
+    }
+}
 set spine_pitch 0.6
 set spine_left [expr {max($left_width + 2.0, $spine_x)}]
 set x $spine_left
@@ -722,7 +780,8 @@ foreach channel [array names terms] {
     set layer [expr {$right ? "m3" : "m1"}]
     set via [expr {$right ? "via2" : "via1"}]
     set y [expr {$channel_y($channel) + 0.6}]
-    foreach net [channel_nets $channel] {
+    set nets [quiet_order $channel [channel_nets $channel]]
+    foreach net $nets {
         set track($net) $y
         set y [expr {$y + ($right ? $right_pitch : $track_pitch)}]
     }
@@ -732,7 +791,7 @@ foreach channel [array names terms] {
         $via $x $track($net)
         lappend span($channel,$net) $x
     }
-    foreach net [channel_nets $channel] {
+    foreach net $nets {
         set xs $span($channel,$net)
         if {[info exists column($net)]} {
             lappend xs $column($net)
@@ -762,7 +821,8 @@ foreach mim $mims {
     column_reach $plate_top $top_y
 }
 
-set jogs [expr {0.6 + 1.0 * [llength $top_ports]}]
+set jogged [lmap net [concat shield $top_ports] {expr {[info exists column($net)] ? $net : [continue]}}]
+set jogs [expr {0.6 + 1.0 * [llength $jogged]}]
 set cell_top [expr {max($left_top + $jogs, $right_top) + 1.0}]
 
 # Left ports
@@ -779,20 +839,37 @@ foreach name $control_names k {0 1 2 3 4 5 6} {
 }
 
 # Top ports
+# A port with no device behind it (PDB_HV) is a pin alone. The shield jog
+# runs on VSS right under the first quiet net's jog, from the last control
+# port's riser to the shield column.
 set jog_y [expr {$left_top + 0.6}]
 set pin_x [expr {$spine_left - 3.0 - 3.0 * ([llength $top_ports] - 1) - 1.0}]
 foreach net $top_ports {
-    set x $column($net)
     set half [expr {$net eq "VDD" ? 2.0 : 0.5}]
     if {$net eq "VDD"} {
         set pin_x [expr {$pin_x + 1.0}]
     }
-    rect m3 [expr {$pin_x - $half}] [expr {$jog_y - 0.3}] $x [expr {$jog_y + 0.3}]
-    rect m3 [expr {$pin_x - $half}] [expr {$jog_y - 0.3}] [expr {$pin_x + $half}] $cell_top
-    via2 $x $jog_y
-    column_reach $net $jog_y
+    if {$net eq [lindex $quiet_nets 0]} {
+        hline m3 $jog_y [expr {$riser_edge + 0.6}] $column(shield) 0.6
+        via2 $column(VSS) $jog_y
+        via2 $column(shield) $jog_y
+        column_reach VSS $jog_y
+        set low [tcl::mathfunc::min {*}[lmap quiet $quiet_nets {lindex $reach($quiet) 0}]]
+        set reach(shield) [list [expr {$low - 1.0}] $jog_y]
+        set jog_y [expr {$jog_y + 1.0}]
+    }
+    if {[info exists column($net)]} {
+        set x $column($net)
+        rect m3 [expr {$pin_x - $half}] [expr {$jog_y - 0.3}] $x [expr {$jog_y + 0.3}]
+        rect m3 [expr {$pin_x - $half}] [expr {$jog_y - 0.3}] [expr {$pin_x + $half}] $cell_top
+        via2 $x $jog_y
+        column_reach $net $jog_y
+        set riser_edge [expr {$pin_x + $half}]
+        set jog_y [expr {$jog_y + 1.0}]
+    } else {
+        rect m3 [expr {$pin_x - $half}] [expr {$cell_top - 1.0}] [expr {$pin_x + $half}] $cell_top
+    }
     pin $net metal3 [expr {$pin_x - $half}] [expr {$cell_top - 1.0}] [expr {$pin_x + $half}] $cell_top
-    set jog_y [expr {$jog_y + 1.0}]
     set pin_x [expr {$pin_x + 3.0}]
 }
 

@@ -1,6 +1,6 @@
 # bedrock-rail
 
-bedrock-rail is a 1.5 V low-dropout regulator hard macro on SKY130 for the LNA of a radio. It runs from the 3.3 V rail that the baseband logic shares, so its main job is to keep that rail's switching ripple off the LNA: at least 20 dB of supply rejection at 1 MHz with 8 mA of load. The pass device is a 5 V NMOS source follower whose source is the output, so supply ripple reaches OUT only through the pass device's drain conductance and the few capacitances that bridge the supply to its gate. A radio power controller switches it off between bursts with PD, and a small sequencer raises READY once power-good has held for 16 clocks of the 32 MHz clock.
+bedrock-rail is a 1.5 V low-dropout regulator hard macro on SKY130 for the LNA of a radio. It runs from the 3.3 V rail that the baseband logic shares, so its main job is to keep that rail's switching ripple off the LNA: at least 20 dB of supply rejection at 1 MHz with 8 mA of load. The pass device is a 5 V NMOS source follower whose source is the output, so supply ripple reaches OUT only through the pass device's drain conductance and the few capacitances that bridge the supply to its gate. A radio power controller switches it off between bursts with PD, and a small sequencer raises READY once power-good has held for 16 clocks of the 32 MHz clock. With REFSEL high it follows its own trimmed bandgap (ldo_ref) instead of the VREF pin.
 
 ## Block diagram
 
@@ -191,13 +191,13 @@ A chip team places the macro from these views, each checked against the ports ta
 
 | View | Where | Notes |
 | --- | --- | --- |
-| LEF abstract | build/layout/ldo_top.lef, written by Magic from the macro (`make layout`) | CLASS BLOCK, 316.7 by 261.4 um, every pin on the bottom edge, the rest of the cell an obstruction |
+| LEF abstract | build/layout/ldo_top.lef, written by Magic from the macro (`make layout`) | CLASS BLOCK, 754.3 by 275.7 um, every pin on the bottom edge, the rest of the cell an obstruction |
 | GDS | build/layout/ldo_top.gds (`make layout`) | every leaf and the routed sequencer, built from source, never committed |
 | xschem symbol | xschem/ldo_top.sym | pins in the order of the ports table, for a chip's schematic |
-| Verilog stub | macro/ldo_top.v | a black box, with VDD, VSS and VDDL under USE_POWER_PINS |
+| Verilog stub | macro/ldo_top.v | a black box, with VDD, VSS and VDDL under USE_POWER_PINS; TRIM as five scalar pins, TRIM0 the least significant |
 | SPICE | spice/ldo_top.spice with the leaves' netlists | the macro's LVS reference is built from it by `make macro-schematic` |
 
-VDD and OUT are rated for 8 mA with room to spare: their 8 um metal4 straps carry 1 mA per um against the kit's 6.8 mA per um. At 8 mA the straps drop 2.2 mV from the VDD pin to the far end of ldo_pass's drain bus and 2.2 mV from the far end of its source bus to the OUT pin (3.7 mV each to the farthest finger, with ldo_pass's own metal). The output side is inside the loop, because the divider senses OUT at the pin, and the supply side adds to the dropout. The sequencer's clock pin drives its eight flops directly, because a block this small needs no clock tree and the tree's buffers nearly doubled the time of the whole-circuit transients; READY leaves the sequencer through a buf_2.
+VDD and OUT are rated for 8 mA with room to spare: their 8 um metal4 straps carry 1 mA per um against the kit's 6.8 mA per um. At 8 mA the straps drop 2.2 mV from the VDD pin to the far end of ldo_pass's drain bus and 2.2 mV from the far end of its source bus to the OUT pin (3.7 mV each to the farthest finger, with ldo_pass's own metal). The output side is inside the loop, because the divider senses OUT at the pin, and the supply side adds to the dropout. The sequencer's clock pin drives its twelve flops directly, because a block this small needs no clock tree and the tree's buffers nearly doubled the time of the whole-circuit transients, and its outputs leave unbuffered. REFSEL and TRIM belong to the VDDL domain and are level-shifted inside the macro; without VDDL the macro stays powered down, whatever they read. TRIM is static: set it before the first PD release with REFSEL high, from the code found for the part at 27 C (the `trim` bench shows the search).
 
 ## Layout of the repository
 
