@@ -19,19 +19,30 @@ DIVIDER = "xdut.xcore.xdiv."
 # counted. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise,
 # and ngspice leaves such a device out of its total. The drawn level
 # shifter's extraction numbers its output NMOS as X5 (XM12, drain PD_HV) and
-# X8 (drain PDB_HV); which one is on follows the shifter's input.
+# X8 (drain PDB_HV) and a latch NMOS as X6; which is on follows its input.
+# The drawn ldo_ref's extraction numbers the trim switch MT4 as X79, the
+# window timer's gates ML3 and ML4 as X114 and X281, the window divider's
+# foot switch MF0 as X11 and X213 (two units) and the bypass node's keeper
+# MF3 as X252 (the noise bench runs code 16, which closes MT4 alone).
 SILENT = {
     re.compile(r"m\.xdut\.xcore\.xls\.x5\."): "the power-down level shifter's output NMOS, fully on "
         "with PD low; it drives PD_HV, which only holds the clamps, the soft-start reset "
         "and the reference's enable off",
-    re.compile(r"m\.xdut\.xcore\.xls(sel|fast|trim[0-4])\.x[58]\."): "an output NMOS of a "
-        "reference level shifter, fully on; its output only holds switch gates of the "
-        "reference, static in the noise run",
-    re.compile(r"m\.xdut\.xcore\.xref\.xmt[0-4]\."): "a trim switch of the reference, fully "
-        "on; it shorts its segment of the core's resistor, whose own noise is counted, "
+    re.compile(r"m\.xdut\.xcore\.xls(sel|fast|trim[0-4])\.x[568]\."): "an NMOS of a reference "
+        "level shifter, fully on; the shifter only holds switch gates of the reference, "
+        "static in the noise run",
+    re.compile(r"m\.xdut\.xcore\.xref\.(xmt[0-4]|x79)\."): "a trim switch of the reference, "
+        "fully on; it shorts its segment of the core's resistor, whose own noise is counted, "
         "with an on-resistance far under that resistor's",
-    re.compile(r"m\.xdut\.xcore\.xref\.xml[34]\."): "a gate of the reference's window-divider "
-        "timer, fully on and static; it only holds the window divider's foot switch off",
+    re.compile(r"m\.xdut\.xcore\.xref\.(xml[34]|x114|x281)\."): "a gate of the reference's "
+        "window-divider timer, fully on and static; it only holds the window divider's foot "
+        "switch off",
+    re.compile(r"m\.xdut\.xcore\.xref\.(xmf0|x11|x213)\."): "the reference's window-divider "
+        "foot switch, fully on with no current because VBG is off in the VREF pin's mode; "
+        "its divider reaches VREF_INT only through the open bypass switches",
+    re.compile(r"m\.xdut\.xcore\.xref\.(xmf3|x252)\."): "the keeper that holds the node between "
+        "the reference's bypass switches at VTAP, fully on with no current; that node "
+        "reaches VREF_INT only through the open bypass switch",
 }
 
 
