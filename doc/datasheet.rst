@@ -469,7 +469,81 @@ benches ``ref_out``, ``ref_settle`` and ``ref_noise``):
      - 70.2 / 67.4 dB
      - 73.8 / 67.1 dB
 
-@@REFERENCE_MODE@@
+The whole regulator on the reference (``signoff run signoff/ldo.toml``,
+project rows; 10 mismatch samples, each trimmed at 27 C and judged at -40
+and 85 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trimmed reference
+     - 1.194 to 1.206 V
+     - 1.1949 to 1.2046 V
+     - 1.1948 to 1.2052 V
+     - 1.1949 to 1.2041 V
+   * - Untrimmed reference, code 16, 27 C (printed)
+     - 1.176 to 1.224 V
+     - 1.1769 to 1.2100 V
+     - 1.1768 to 1.2114 V
+     - 1.1768 to 1.2092 V
+   * - Trim codes found
+     - 1 to 30
+     - 13 to 26
+     - 13 to 26
+     - 14 to 26
+   * - OUT at 0 and 8 mA, trimmed
+     - 1.485 to 1.515 V
+     - 1.4937 to 1.5075 V
+     - 1.4935 to 1.5082 V
+     - 1.4933 to 1.5070 V
+   * - PSRR at 1 MHz, 8 mA
+     - at least 20 dB
+     - 33.1 dB
+     - 30.6 dB
+     - 34.9 dB
+   * - Output noise, 100 Hz to 1 MHz, reference included
+     - at most 60 uVrms
+     - 42.7 uVrms
+     - 41.7 uVrms
+     - 72.8 uVrms (missed)
+   * - READY after PD release, cold start / after a 100 ns pulse
+     - at most 10 us
+     - 4.54 / 4.53 us
+     - 5.39 / 5.25 us
+     - 4.76 / 4.41 us
+   * - OUT within 2 %, cold start / after the pulse
+     - at most 10 us
+     - 3.41 / 3.36 us
+     - 4.98 / 4.85 us
+     - 2.78 / 2.26 us
+   * - Quiescent current, no load
+     - at most 130 uA (tt)
+     - 120.9 uA
+     -
+     -
+   * - Power-down current
+     - at most 1 uA
+     - 0.0021 uA
+     - 0.0006 uA
+     - 0.101 uA
+
+On the reference READY comes about 0.65 us later than on the VREF pin at
+tt, because it waits for the bypass window, which ends 4.0 us after PD
+release, and OUT settles within 2 % at about the same time as on the pin,
+because the soft start leads the wake either way. At 10 kHz the rejection
+on the reference is 53 to 54 dB, against about 70 dB on the pin; where the
+ripple enters at 10 kHz has not been traced yet. The noise rises from about 34 to 42 uVrms at tt and ss_cold. At ff_hot
+ngspice reads the selector's two fully-on pfet_01v8 switches (gds
+0.62 mS, no drain current) at 40 and 38 uV at OUT, about six times the
+thermal noise of their on-resistance, while at tt they read 6.8 uV each,
+close to it; the row stays open in ``signoff/pending`` until the selector
+sits inside the filter, where the capacitor would take its noise. The
+reference adds 11.9 uA at tt.
 
 The model (``model/ldo_model.va``) takes the VREF pin only: with REFSEL
 high it has no reference block of its own, and the reference's output,

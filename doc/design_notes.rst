@@ -544,6 +544,19 @@ Power-down lines coupled onto VREF
    macro the static TRIM lines stand between the reference's verticals and
    the power-down lines, with 3.5 um between their tracks over ldo_ref.
 
+Reference-mode noise at ff_hot
+   With REFSEL high the output noise reads 42.7 uVrms at tt and 41.7 at
+   ss_cold but 72.8 uVrms at ff_hot, against 60 (``noise`` at refsel 1).
+   ngspice puts 40 and 38 uV of it at OUT on the selector's two fully-on
+   pfet_01v8 switches between the filter capacitor and VREF_SEL, which pass
+   no current (gds 0.62 mS); at tt they read 6.8 uV each, close to the
+   thermal noise of their on-resistance, at ff_hot about six times that.
+   Switches four times as wide read 71.7 uVrms in all, and switches 0.15 um
+   long 68.6 uVrms (both on the schematic, ff_hot): the reading does not fall
+   with the width, as thermal noise would. Three attempts stand; the row is
+   open in ``signoff/pending``. Placing the selector inside the filter, so
+   that the 100 pF capacitor takes its noise, is the next step.
+
 A trim search through the sequencer
    With ldo_top in its deck, every operating point of the trim search fell
    back to gmin stepping through the sequencer's flops (about 3 s each).

@@ -354,5 +354,15 @@ and names what now covers it.
        the ``model`` bench. The macro's row is an operating point
        (``macro_dc``), and the macro's configuration was timed before it
        went into CI. The routed sequencer's clock tree, which nearly
-       doubled the whole-circuit transients, was taken out.
+       doubled the whole-circuit transients, was taken out. For the on-chip
+       reference, the trim search runs its codes in one ngspice run of the
+       analog core (a successive approximation, 7 operating points, about
+       4 s an invocation at tt) rather than one process per code or the
+       whole top level with the sequencer (3 s an operating point); the
+       sequencer was cut back from 17 flops to 12; the mode's wakes are
+       8.2 and 7.1 us long; and the whole-circuit wakes run on ngspice's
+       default tolerances, which gave the same figures at a third of the
+       time. The reference's extraction (381 devices) still makes each
+       whole-circuit transient about two thirds longer.
      - CI wall time in the README; timings in the design notes, Hard macro
+       and On-chip reference

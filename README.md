@@ -104,6 +104,31 @@ Project rows of our own, from the same run:
 | Lowest OUT in the 200 us record while READY is high and PD low | 1.455 to 1.545 V | 1.4742 V | | | model |
 | Longest READY time in the 200 us record | at most 10 us | 2.45 us | | | model and sequencer RTL |
 
+The on-chip reference's mode (REFSEL high), project rows from the same run. The trimmed rows hold 10 mismatch samples, each trimmed at 27 C by the `trim` bench and judged at -40 and 85 C at every corner; the untrimmed spread is printed beside them.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+| --- | --- | --- | --- | --- | --- |
+| Trimmed reference at -40 and 85 C | 1.194 to 1.206 V | 1.1949 to 1.2046 V | 1.1948 to 1.2052 V | 1.1949 to 1.2041 V | all drawn |
+| Untrimmed reference, code 16, 27 C (printed) | 1.176 to 1.224 V | 1.1769 to 1.2100 V | 1.1768 to 1.2114 V | 1.1768 to 1.2092 V | all drawn |
+| Trim codes found | 1 to 30 | 13 to 26 | 13 to 26 | 14 to 26 | all drawn |
+| OUT at 0 and 8 mA, trimmed, -40 and 85 C | 1.485 to 1.515 V | 1.4937 to 1.5075 V | 1.4935 to 1.5082 V | 1.4933 to 1.5070 V | all drawn |
+| PSRR at 1 MHz, 8 mA | at least 20 dB | 33.1 dB | 30.6 dB | 34.9 dB | all drawn |
+| Output noise, 100 Hz to 1 MHz, 8 mA, reference included | at most 60 uVrms | 42.7 uVrms | 41.7 uVrms | 72.8 uVrms (missed, pending) | all drawn |
+| READY after PD release, cold start, 8 mA | at most 10 us | 4.54 us | 5.39 us | 4.76 us | all drawn, whole circuit |
+| OUT within 2 % after PD release, cold start, 8 mA | at most 10 us | 3.41 us | 4.98 us | 2.78 us | all drawn, whole circuit |
+| OUT when READY rises, cold start | at least 1.47 V | 1.4965 V | 1.4933 V | 1.4925 V | all drawn, whole circuit |
+| READY after a 100 ns PD pulse, 8 mA | at most 10 us | 4.53 us | 5.25 us | 4.41 us | all drawn, whole circuit |
+| OUT within 2 % after a 100 ns PD pulse | at most 10 us | 3.36 us | 4.85 us | 2.26 us | all drawn, whole circuit |
+| OUT when READY rises after the pulse | at least 1.47 V | 1.4966 V | 1.4932 V | 1.4925 V | all drawn, whole circuit |
+| Filter capacitor's largest move through the pulse and wake | at most 5 mV | 1.66 mV | 1.98 mV | 1.76 mV | all drawn, whole circuit |
+| Move of OUT while REFSEL drops for 0.3 us, running | at most 1 mV | 0.032 mV | 0.150 mV | 0.037 mV | all drawn, whole circuit |
+| READY falls while REFSEL drops, running | 0 | 0 | 0 | 0 | all drawn, whole circuit |
+| Reference after a 10 us supply ramp / after a brown-out to 0.5 V | at least 1.14 V | 1.1988 / 1.1988 V | 1.1970 / 1.1970 V | 1.1958 / 1.1958 V | all drawn |
+| Quiescent current, no load | at most 130 uA (tt) | 120.9 uA | | | all drawn |
+| Power-down current | at most 1 uA | 0.0021 uA | 0.0006 uA | 0.101 uA | all drawn |
+
+The noise at ff_hot is the one row of the mode not met: ngspice reads the reference selector's two fully-on thin-oxide switches, which pass no current, at about six times the thermal noise of their 1.6 kohm on-resistance there (40 and 38 uV at OUT against 6.8 uV each at tt); it stands in `signoff/pending`. The model covers the VREF pin's mode only.
+
 The drawn cells alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25 (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, each cell's bench on its extracted netlist). Rows with mismatch samples run at tt.
 
 | Cell | Figure | Limit | tt | ss_cold | ff_hot | Area |
@@ -158,6 +183,7 @@ make plates     # loop at ff_hot and psrr at ss_cold without the double-counted 
 make junctions  # psrr at every corner with the pass device's full well junction capacitance
 make plots      # the datasheet's curves from the last sign-off run
 make macro-plot # doc/macro_layout.png from the built macro (needs PYTHON_EXE with the klayout module)
+make reference-plot  # doc/reference.png: the on-chip reference against temperature and its trim codes
 ```
 
 On 8 cores the whole `.ci/run` on a clean clone took 1355 s (2026-12-25, SIGNOFF PASS on all three configurations): the whole-regulator rows took 964 s and its four planted faults 219 s, with all ten cells extracted, the routed sequencer, the model, the record and the flow; the drawn cells' configuration took about 70 s and the macro's about 40 s. An earlier clean-clone run of the same benches, which stopped at the macro because `make check` had not built its LVS reference, gave 924 s and 208 s.
@@ -210,8 +236,8 @@ VDD and OUT are rated for 8 mA with room to spare: their 8 um metal4 straps carr
 | model/ | the Verilog-A model, its fit, its bench and the 200 us record |
 | spice/ldo_top.spice | hand-written top level (ldo_core and ldo_top) |
 | rtl/ | the sequencer and its self-checking testbench |
-| benches/ | one ngspice deck per bench, and the sequencer's bench script |
-| scripts/ | gate netlist to SPICE, crossings, burst generator, plots, and the plate-overlap and junction checks |
+| benches/ | one ngspice deck per bench, the sequencer's bench script, the trim search (trim.py) and the noise post-script |
+| scripts/ | gate netlist to SPICE, crossings, burst generator, plots (the reference's too), and the plate-overlap and junction checks |
 | flow/ | the sequencer's stock OpenROAD flow configuration and its run script |
 | signoff/ | the sign-off configurations (whole regulator, drawn cells and the macro), the locked limits and the pending list |
 | tests/ | unit tests, cases/ and faults/ |
