@@ -494,7 +494,9 @@ def fit_all(folder, vdd, vddl, temp):
     # VREF sees the gates of the amplifier and the power-good comparator
     reference = reference_block(folder, vddl)
     c_vref_pg = abs(complex_figure(reference, "vref_pg").imag) / omega
-    params["c_vref"] = abs(complex_figure(core, "vref_ea").imag) / omega + c_vref_pg + loads.get("VREF", 0.0)
+    # the selector joins the VREF pin to VREF_SEL in the pin's mode; its on-resistance is left out
+    params["c_vref"] = (abs(complex_figure(core, "vref_ea").imag) / omega + c_vref_pg + loads.get("VREF", 0.0)
+                        + loads.get("VREF_SEL", 0.0))
 
     divider = divider_block(folder, loads)
     params.update(fit_divider(divider["beta"], complex_figure(divider, "divider"), divider["r_total"]))
