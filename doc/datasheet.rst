@@ -101,7 +101,7 @@ Electrical characteristics
 
 Every figure is from ``signoff run signoff/ldo.toml`` on 2026-12-25 (the
 sign-off run of the release's CI), read from its ``spec/values.csv`` and
-bench logs. "Extracted" marks a run with all ten drawn cells extracted,
+bench logs. "Extracted" marks a run with all eleven drawn cells extracted,
 "model" a run of the fitted Verilog-A model. The output voltage is over 10
 fixed-seed mismatch samples at each corner.
 
@@ -451,13 +451,13 @@ benches ``ref_out``, ``ref_settle`` and ``ref_noise``):
    * - Filter capacitor's error at the window's end, cold start
      - at most 0.5 %
      - 0.075 %
-     - 0.053 %
+     - 0.050 %
      - 0.077 %
    * - Largest move of the capacitor through a 100 ns PD pulse
      - at most 5 mV
      - 1.80 mV
      - 2.43 mV
-     - 2.03 mV
+     - 1.98 mV
    * - Noise at VREF_SEL, 100 Hz to 1 MHz
      - at most 35 uVrms
      - 22.1 uVrms
@@ -465,9 +465,9 @@ benches ``ref_out``, ``ref_settle`` and ``ref_noise``):
      - 23.2 uVrms
    * - Supply rejection at VREF_SEL, 1 MHz / 1 kHz
      - at least 50 dB at 1 MHz
-     - 71.8 / 67.7 dB
-     - 70.2 / 67.4 dB
-     - 73.8 / 67.1 dB
+     - 72.0 / 67.7 dB
+     - 70.5 / 67.4 dB
+     - 74.0 / 67.1 dB
 
 The whole regulator on the reference (``signoff run signoff/ldo.toml``,
 project rows; 10 mismatch samples, each trimmed at 27 C and judged at -40

@@ -48,7 +48,7 @@ VDD and OUT reach ldo_pass on 8 um metal4 straps at its two sides. The divider's
 
 ## Results
 
-Every analog cell is drawn, and the macro is assembled from them and the sequencer's routed layout. The whole-circuit benches run every cell's extracted netlist inside the hand-written top level, with the sequencer as the routed block's own netlist (standard cells from the kit's SPICE models) and the wire loads between the blocks sized from the macro's extraction. Every figure below is from `signoff run signoff/ldo.toml` on 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "All drawn" marks a figure simulated with all ten cells extracted. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
+Every analog cell is drawn, and the macro is assembled from them and the sequencer's routed layout. The whole-circuit benches run every cell's extracted netlist inside the hand-written top level, with the sequencer as the routed block's own netlist (standard cells from the kit's SPICE models) and the wire loads between the blocks sized from the macro's extraction. Every figure below is from `signoff run signoff/ldo.toml` on 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "All drawn" marks a figure simulated with all eleven cells extracted. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
 
 | Figure | Specification | tt | ss_cold | ff_hot | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -148,6 +148,11 @@ The drawn cells alone, from `signoff run signoff/ldo_analog.toml` on 2026-12-25 
 | ldo_clamp | GATE with 40 uA forced in, PD_HV high | at most 300 mV | 226 mV | 208 mV | 234 mV | |
 | ldo_ls | PD to PD_HV delay, VDDL 1.62 V | at most 5 ns | 3.32 ns | 3.53 ns | 3.06 ns | 483 um2 |
 | ldo_ls | the same, 10 mismatch samples | at most 5 ns | 3.30 to 3.36 ns | | | |
+| ldo_ref | VREF_INT at code 16, untrimmed | 1.176 to 1.224 V | 1.1998 V | 1.1979 V | 1.1967 V | 86407 um2 |
+| ldo_ref | filter capacitor's error at the bypass window's end, cold start | at most 0.5 % | 0.075 % | 0.050 % | 0.077 % | |
+| ldo_ref | capacitor's largest move through a 100 ns PD pulse | at most 5 mV | 1.80 mV | 2.43 mV | 1.98 mV | |
+| ldo_ref | noise at VREF_SEL, 100 Hz to 1 MHz | at most 35 uVrms | 22.1 uVrms | 21.9 uVrms | 23.2 uVrms | |
+| ldo_ref | supply rejection at VREF_SEL, 1 MHz | at least 50 dB | 72.0 dB | 70.5 dB | 74.0 dB | |
 
 The divider's schematic gives the same ratios at every corner with no mismatch (0.80000 and 0.84211); its units are equal, so only mismatch moves them. The comparator's offset limit is the power-good window (1.40 to 1.455 V of OUT) seen at PGTAP, less 0.1 % of divider ratio.
 
