@@ -752,7 +752,8 @@ The macro
 (2026-12-25): DRC in both decks, LVS against ldo_top with every leaf and the
 routed sequencer's own netlist (its tap and fill cells included, the wire
 loads left out), the LEF abstract, and OUT on the extracted macro at 0 and
-8 mA (@@MACRO_VOUT@@, limit 1.455 to 1.545 V). The macro is 754.3 by
+8 mA (1.4990 to 1.4999 V at tt, 1.4992 to 1.4998 V at ss_cold and 1.4989
+to 1.5001 V at ff_hot, limit 1.455 to 1.545 V). The macro is 754.3 by
 275.7 um (207,960 um2, aspect 2.74), with every pin on its bottom edge. The
 regulator's rows take the left 316.7 um; the on-chip reference's column,
 its seven level shifters and ldo_ref (372.9 by 231.7 um, about 38 % of it

@@ -699,4 +699,6 @@ Timing of the long transients
    at three corners and its planted fault) runs in 32 s. With every cell
    drawn, the routed sequencer without its clock tree and the clocked
    benches on KLU, the whole ``.ci/run`` on a clean clone took 1355 s
-   (rows 964 s, faults 219 s).
+   (rows 964 s, faults 219 s). With the on-chip reference, its rows and
+   faults, and the wakes on ngspice's default tolerances, it took 1893 s
+   (rows 1500 s, faults 189 s), with the trim rows still at tt only.

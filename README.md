@@ -48,28 +48,28 @@ VDD and OUT reach ldo_pass on 8 um metal4 straps at its two sides. The divider's
 
 ## Results
 
-Every analog cell is drawn, and the macro is assembled from them and the sequencer's routed layout. The whole-circuit benches run every cell's extracted netlist inside the hand-written top level, with the sequencer as the routed block's own netlist (standard cells from the kit's SPICE models) and the wire loads between the blocks sized from the macro's extraction. Every figure below is from `signoff run signoff/ldo.toml` on 2026-12-25 (SIGNOFF PASS), read from its `spec/values.csv` and bench logs. "All drawn" marks a figure simulated with all eleven cells extracted. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
+Every analog cell is drawn, and the macro is assembled from them and the sequencer's routed layout. The whole-circuit benches run every cell's extracted netlist inside the hand-written top level, with the sequencer as the routed block's own netlist (standard cells from the kit's SPICE models) and the wire loads between the blocks sized from the macro's extraction. Every figure below is from `signoff run signoff/ldo.toml` in the clean-clone CI run of 2026-12-25 (commit 72b3437; SIGNOFF OPEN, with the model's PSRR at ff_hot and the reference mode's noise at ff_hot in `signoff/pending`), read from its `spec/values.csv`, except the rows marked "previous run" and the project rows of our own below the first table, which come from the last run before the on-chip reference was added (SIGNOFF PASS). The reference mode's table and ldo_ref's rows come from `signoff sim` runs of the same benches on the same day. "All drawn" marks a figure simulated with all eleven cells extracted. The output voltage and the power-good threshold are over 10 fixed-seed mismatch samples.
 
 | Figure | Specification | tt | ss_cold | ff_hot | Netlist |
 | --- | --- | --- | --- | --- | --- |
-| Output voltage, 0 to 8 mA | 1.455 to 1.545 V | 1.4958 to 1.5030 V | 1.4959 to 1.5030 V | 1.4958 to 1.5031 V | all drawn |
-| PSRR at 1 MHz, 8 mA | at least 20 dB | 31.1 dB | 30.1 dB | 32.3 dB | all drawn |
-| PSRR at 10 kHz, 8 mA (stretch) | at least 50 dB | 71.9 dB | 71.1 dB | 70.8 dB | all drawn |
-| Undershoot, 0.5 to 8 mA in 100 ns | at most 120 mV | 86.9 mV | 76.6 mV | 91.9 mV | all drawn |
-| Overshoot on release, 8 to 0.5 mA in 100 ns | no row | 124.8 mV | 112.7 mV | 127.1 mV | all drawn |
+| Output voltage, 0 to 8 mA | 1.455 to 1.545 V | 1.4972 to 1.5022 V | 1.4974 to 1.5022 V | 1.4971 to 1.5025 V | all drawn |
+| PSRR at 1 MHz, 8 mA | at least 20 dB | 30.1 dB | 28.4 dB | 31.3 dB | all drawn |
+| PSRR at 10 kHz, 8 mA (stretch) | at least 50 dB | 70.8 dB | 68.9 dB | 70.2 dB | all drawn |
+| Undershoot, 0.5 to 8 mA in 100 ns | at most 120 mV | 87.2 mV | 77.1 mV | 92.2 mV | all drawn |
+| Overshoot on release, 8 to 0.5 mA in 100 ns (previous run) | no row | 124.8 mV | 112.7 mV | 127.1 mV | all drawn |
 | READY after PD release, 8 mA | at most 10 us | 3.89 us | 5.39 us | 2.79 us | all drawn, whole circuit |
-| OUT within 2 % after PD release, 8 mA | at most 10 us | 3.43 us | 4.99 us | 2.29 us | all drawn, whole circuit |
+| OUT within 2 % after PD release, 8 mA | at most 10 us | 3.42 us | 4.99 us | 2.29 us | all drawn, whole circuit |
 | OUT after wake, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | all drawn, whole circuit |
 | Quiescent current, no load | at most 120 uA (tt) | 109.1 uA | | | all drawn |
-| Power-down current | at most 1 uA (ff_hot) | | | 0.095 uA | all drawn |
-| Phase margin at 0 / 0.5 / 8 mA | at least 45 deg | 57.5 / 73.4 / 75.6 deg | 64.8 / 77.1 / 78.6 deg | 51.0 / 69.5 / 72.7 deg | all drawn |
-| Gain margin at 0 / 0.5 / 8 mA | at least 10 dB | 17.2 / 25.7 / 29.7 dB | 18.7 / 26.8 / 31.1 dB | 17.0 / 24.5 / 28.3 dB | all drawn |
-| Crossover at 0 / 0.5 / 8 mA | | 2.47 / 2.66 / 2.66 MHz | 2.01 / 2.10 / 2.10 MHz | 3.05 / 3.38 / 3.38 MHz | all drawn |
+| Power-down current | at most 1 uA (ff_hot) | | | 0.101 uA | all drawn |
+| Phase margin, worst of 0, 0.5 and 8 mA | at least 45 deg | 57.2 deg | 64.3 deg | 50.8 deg | all drawn |
+| Gain margin, worst of 0, 0.5 and 8 mA | at least 10 dB | 17.4 dB | 19.1 dB | 17.2 dB | all drawn |
+| Crossover at 0 / 0.5 / 8 mA (previous run) | | 2.47 / 2.66 / 2.66 MHz | 2.01 / 2.10 / 2.10 MHz | 3.05 / 3.38 / 3.38 MHz | all drawn |
 | Bias reference after a 10 us supply ramp | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | all drawn |
-| Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 32.9 uVrms | 31.8 uVrms | 32.9 uVrms | all drawn |
-| Model PSRR at 1 MHz against the transistors | within 3 dB | 1.48 dB | 0.78 dB | 2.08 dB | model and all drawn |
+| Output noise, 100 Hz to 1 MHz, 8 mA (stretch) | at most 60 uVrms | 34.4 uVrms | 33.9 uVrms | 34.2 uVrms | all drawn |
+| Model PSRR at 1 MHz against the transistors | within 3 dB | 2.55 dB | 2.46 dB | 3.02 dB (missed, pending) | model and all drawn |
 | Sequencer bench failures, RTL and gate netlist | 0 | 0 | | | logic simulation |
-| Sequencer setup / hold slack, slow and fast corners alone, 5 % derate | at least 0 ns | 20.43 / 0.18 ns | | | OpenROAD flow, `seq_flow` |
+| Sequencer setup / hold slack, slow and fast corners alone, 5 % derate | at least 0 ns | 21.23 / 0.18 ns | | | OpenROAD flow, `seq_flow` |
 | Sequencer routing DRC and antenna violations | 0 | 0 | | | OpenROAD flow, `seq_flow` |
 
 The release overshoot is printed by the step bench but held to no row, because the specification gives the LNA no maximum supply voltage to take a limit from.
@@ -191,7 +191,7 @@ make macro-plot # doc/macro_layout.png from the built macro (needs PYTHON_EXE wi
 make reference-plot  # doc/reference.png: the on-chip reference against temperature and its trim codes
 ```
 
-On 8 cores the whole `.ci/run` on a clean clone took 1355 s (2026-12-25, SIGNOFF PASS on all three configurations): the whole-regulator rows took 964 s and its four planted faults 219 s, with all ten cells extracted, the routed sequencer, the model, the record and the flow; the drawn cells' configuration took about 70 s and the macro's about 40 s. An earlier clean-clone run of the same benches, which stopped at the macro because `make check` had not built its LVS reference, gave 924 s and 208 s.
+On 8 cores the whole `.ci/run` on a clean clone took 1893 s (2026-12-25, commit 72b3437; exit 0: SIGNOFF OPEN on the regulator with its two pending rows, SIGNOFF PASS on the drawn cells and the macro), over the 30 minutes aimed at. The regulator's rows took 1500 s and its four planted faults 189 s; the drawn cells' configuration took about 100 s and the macro's about 70 s. A low-priority job for the reference's plot shared the machine, the clone had no lock beside it, so the lock was not compared in that run, and its trim rows ran at tt only; they now run at every corner, which adds about 120 invocations of about 4 s. Before the on-chip reference, the same run took 1355 s. The five whole-circuit wakes at three corners set the time: each 15 us wake takes about 11 minutes on one core with the reference's extraction and the larger sequencer (design notes, On-chip reference).
 
 ## Ports
 
