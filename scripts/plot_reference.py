@@ -24,7 +24,7 @@ class ValuesError(Exception):
 
 
 def read_values(path, names):
-    """{name: {(corner, temperature, sample): value}} for the figures asked for."""
+    """{row: {(corner, temperature, sample): value}} for the rows asked for."""
     found = defaultdict(dict)
     try:
         rows = list(csv.reader(Path(path).open()))
@@ -67,8 +67,9 @@ def plot(trim_files, untrimmed_files, output):
         first = min(temperature for (_, temperature, _) in trimmed["trim_code"])
         codes[corner] = [value for (where, temperature, _), value in trimmed["trim_code"].items()
                          if where == corner and temperature == first]
-        untrimmed = read_values(untrimmed_files[corner], ["vref_mid"])
-        for sample, points in curves(untrimmed["vref_mid"], corner).items():
+        # ldo_analog's row on ref_out's vref_mid
+        untrimmed = read_values(untrimmed_files[corner], ["ref_untrimmed"])
+        for sample, points in curves(untrimmed["ref_untrimmed"], corner).items():
             left.plot(*zip(*points), color=COLORS[corner], linestyle="--", linewidth=1.5,
                       label=f"{corner}, code 16" if sample == 0 else None)
         left.plot([], [], color=COLORS[corner], label=f"{corner}, trimmed")

@@ -29,7 +29,7 @@ The soft start's ramp enters the error amplifier through a second input device b
 
 ### Floorplan
 
-The macro is 754.3 by 276.4 um (208,460 um2, aspect 2.73). Every pin is on the bottom edge, in the order of the ports table. Three rows of cells stand over a bottom channel, with routing channels (A and B) between the rows and one on the right, which takes CLK, PGOOD and VDDL up to the comparator. The on-chip reference stands in a column of its own on the right: the verticals of its inputs, the seven level shifters of SEL, FAST and TRIM stacked at a 21 um pitch with their outputs running straight into ldo_ref, and ldo_ref itself (372.9 by 232.4 um, of which its 97 Hz filter takes about 38 %):
+The macro is 754.3 by 275.7 um (207,960 um2, aspect 2.74). Every pin is on the bottom edge, in the order of the ports table. Three rows of cells stand over a bottom channel, with routing channels (A and B) between the rows and one on the right, which takes CLK, PGOOD and VDDL up to the comparator. The on-chip reference stands in a column of its own on the right: the verticals of its inputs, the seven level shifters of SEL, FAST and TRIM stacked at a 21 um pitch with their outputs running straight into ldo_ref, and ldo_ref itself (372.9 by 231.7 um, of which its 97 Hz filter takes about 38 %):
 
 ```
  +-----------------------------------------------------------------------------+----------------------------------------+
