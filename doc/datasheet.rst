@@ -62,7 +62,9 @@ Ports
    * - RESET_N
      - input
      - VDDL
-     - sequencer reset, active low
+     - sequencer reset, active low. Hold it low, or PD high, until VDDL is
+       within its range. The sequencer has no power-on reset, so READY and
+       the REFSEL latch power up undefined otherwise.
    * - READY
      - output
      - VDDL
@@ -99,11 +101,15 @@ transistors) are in ``crossings.rst``, where every row holds.
 Electrical characteristics
 --------------------------
 
-Every figure is from ``signoff run signoff/ldo.toml`` on 2026-12-25 (the
-sign-off run of the release's CI), read from its ``spec/values.csv`` and
-bench logs. "Extracted" marks a run with all eleven drawn cells extracted,
-"model" a run of the fitted Verilog-A model. The output voltage is over 10
-fixed-seed mismatch samples at each corner.
+Every figure is from ``signoff run signoff/ldo.toml`` in the clean-clone
+CI run of commit 7126007 (2026-12-25, SIGNOFF PASS), the last before the
+on-chip reference was added, read from its ``spec/values.csv`` and bench
+logs, except the model's PSRR agreement, which is from the clean-clone CI
+run of commit 72b3437 (2026-12-25, SIGNOFF OPEN), as in the README. The
+README's results give that later run's figures for the rows it shares with
+this table. "Extracted" marks a run with every drawn cell then in the
+circuit extracted, "model" a run of the fitted Verilog-A model. The output
+voltage is over 10 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +180,8 @@ fixed-seed mismatch samples at each corner.
      - 2.55 / 2.99 mV
      - 2.00 / 2.46 mV
      - 3.00 / 4.01 mV
-     - extracted, whole circuit, ``wake``, ``wake_noload``
+     - all drawn, lumped top-level wiring, whole circuit, ``wake``,
+       ``wake_noload``
    * - Quiescent current, no load
      - at most 120 uA (tt)
      - 109.1 uA
@@ -211,7 +218,7 @@ fixed-seed mismatch samples at each corner.
      - 31.8 uVrms
      - 32.9 uVrms
      - extracted, ``noise`` (.noise, reference excluded)
-   * - OUT after VDDL ramps up in 10 us with PD low, 8 mA
+   * - OUT after VDDL ramps up in 10 us with PD and RESET_N low, 8 mA
      - 1.455 to 1.545 V
      - 1.4990 V
      - 1.4992 V
@@ -231,14 +238,20 @@ fixed-seed mismatch samples at each corner.
      - extracted, ``pgthresh``
    * - Model PSRR at 1 MHz against the transistors
      - within 3 dB
-     - 1.48 dB
-     - 0.78 dB
-     - 2.08 dB
+     - 2.55 dB
+     - 2.46 dB
+     - 3.02 dB (missed, pending)
      - model and extracted, ``model``
 
 Output noise is a .noise estimate. The comparator is clocked and ngspice has
 no periodic noise analysis, so its share is not in the figure, which covers
 the regulation loop with the clock held still.
+
+The VREF pin's moves come from the hand-written top level, whose wire loads
+go to ground. On the assembled macro's extraction, the clock (directly and
+through PGOOD) and PDB_HV couple onto the VREF pin, which then fails both
+the 5 mV row above and the project's 2 mV row for a move within one clock
+period, in brief kicks at each clock edge and at PD release.
 
 Regulation
 ----------
@@ -616,13 +629,20 @@ parameter comes from a PSRR or loop run of the whole regulator.
      - 49.6 deg
      - 51.0 deg
 
+The table is from the same run as the electrical table (commit 7126007,
+before the on-chip reference was added). In the later run of commit
+72b3437 the transistors' PSRR at 1 MHz fell with the on-chip reference's
+parts in the circuit, which the model does not take, and the model's
+agreement there is the electrical table's, outside the 3 dB row at ff_hot
+(``signoff/pending``).
+
 The model's phase margin is within 1.5 degrees of the transistors' (project
 row, 3 degrees), and with the output MIM array at ten times its count (the
 planted model fault) it falls to 33.7 degrees at ff_hot, under the project
-row's 45 degrees. The model holds for small signals near
-1 MHz, for the loop and for the output voltage. It overstates the undershoot
-by 25 to 31 mV and reads 10 to 22 dB low at 10 kHz, so it is not a source
-for either figure. Its supply currents are fitted at 1 MHz and taken as a
+row's 45 degrees. The model holds for the loop and for the output voltage;
+near 1 MHz it is within the 3 dB row at tt and ss_cold only. It overstates
+the undershoot by 25 to 31 mV and reads 10 to 22 dB low at 10 kHz, so it is
+not a source for either figure. Its supply currents are fitted at 1 MHz and taken as a
 conductance and a capacitance, which is one place the 10 kHz figure can part
 from the transistors; we have not traced the step's difference. The bias
 reference's start-up is not modelled, so the model wakes about 1.4 us

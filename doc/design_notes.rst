@@ -209,11 +209,11 @@ Logic supply after the 3.3 V rail
    With PD low while VDDL ramps up, the level shifter leaves power-down
    near VDDL = 1 V and draws 110 to 170 uA of contention current for about
    1.5 us (a run of the level shifter alone at every corner while it was
-   designed; that deck is not kept). The ``vddl_ramp`` bench runs
-   that sequence on the whole regulator with a 10 us ramp: OUT regulates at
-   1.4989, 1.4991 and 1.4988 V at tt, ss_cold and ff_hot (row
-   vddl_ramp_vout), and the supply current peaks at 8.1 mA while the
-   regulator wakes into its 8 mA load.
+   designed; that deck is not kept). The ``vddl_ramp`` bench runs that
+   sequence on the whole regulator with a 10 us ramp, RESET_N held low as
+   well: OUT regulates at 1.4989, 1.4991 and 1.4988 V at tt, ss_cold and
+   ff_hot (row vddl_ramp_vout), and the supply current peaks at 8.1 mA
+   while the regulator wakes into its 8 mA load.
 
 Discharge current low
    The first discharge resistor (L 10.3 um) gave 1.25 mA. L 8 um gives

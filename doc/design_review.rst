@@ -201,8 +201,8 @@ Review of the built specification
 ---------------------------------
 
 The signed-off circuit, benches, drawn core, model and logic were read
-again once every row held. Each finding below changed the design or a bench
-and names what now covers it.
+again once every row held. Each finding below changed the design, a bench
+or the documents and names what now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -366,3 +366,10 @@ and names what now covers it.
        whole-circuit transient about two thirds longer.
      - CI wall time in the README; timings in the design notes, Hard macro
        and On-chip reference
+   * - D1
+     - Powered up with RESET_N high, READY and the REFSEL latch are
+       undefined; the VREF pin's moves are from lumped wiring; the
+       datasheet's model agreement predated the reference.
+     - documents
+     - Ports tables, row conditions and figures corrected.
+     - README, datasheet

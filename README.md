@@ -81,28 +81,30 @@ Project rows of our own, from the same run:
 | OUT when READY rises, 8 mA | at least 1.47 V | 1.4989 V | 1.4970 V | 1.4992 V | all drawn |
 | OUT when READY rises, no load | at least 1.47 V | 1.4998 V | 1.4982 V | 1.5005 V | all drawn |
 | OUT when READY rises after a 100 ns PD pulse, no load | at least 1.47 V | 1.4999 V | 1.4982 V | 1.5005 V | all drawn |
-| VREF pin's largest move behind 10 kohm during a wake, 8 mA | at most 5 mV | 2.55 mV | 2.00 mV | 3.00 mV | all drawn |
-| The same, no load | at most 5 mV | 2.99 mV | 2.46 mV | 4.01 mV | all drawn |
-| The same, after a 100 ns PD pulse, no load | at most 5 mV | 2.48 mV | 1.89 mV | 3.00 mV | all drawn |
+| VREF pin's largest move behind 10 kohm during a wake, 8 mA | at most 5 mV | 2.55 mV | 2.00 mV | 3.00 mV | all drawn, lumped top-level wiring |
+| The same, no load | at most 5 mV | 2.99 mV | 2.46 mV | 4.01 mV | all drawn, lumped top-level wiring |
+| The same, after a 100 ns PD pulse, no load | at most 5 mV | 2.48 mV | 1.89 mV | 3.00 mV | all drawn, lumped top-level wiring |
 | READY falls during 8 to 0.5 to 8 mA cycling | 0 | 0 | 0 | 0 | all drawn |
 | Peak of OUT in a no-load wake | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5005 V | all drawn |
 | Peak of the power-good tap in a no-load wake | at most 1.35 V | 1.2633 V | 1.2631 V | 1.2637 V | all drawn |
 | Soft-start ramp at the end of a 100 ns PD pulse | -0.1 to 0.1 V | -7.0 mV | -5.8 mV | -8.5 mV | all drawn |
 | Peak of OUT after a 100 ns PD pulse, no load | at most 1.60 V | 1.5000 V | 1.4999 V | 1.5005 V | all drawn |
 | Bias reference after VDD dips to 0.5 V, PD low | at least 0.5 uA | 1.94 uA | 1.25 uA | 2.93 uA | all drawn |
-| OUT after VDDL ramps up with PD low, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | all drawn |
+| OUT after VDDL ramps up with PD and RESET_N low, 8 mA | 1.455 to 1.545 V | 1.4990 V | 1.4992 V | 1.4989 V | all drawn |
 | VDD current with VDDL at 0 V | at most 1 uA | 0.0018 uA | 0.0005 uA | 0.095 uA | all drawn |
 | Lowest VDD pin voltage holding OUT within 1 %, 8 mA | at most 3.0 V | 2.416 V | 2.524 V | 2.315 V | all drawn |
 | Move of OUT across 3.135 to 3.465 V, 8 mA | at most 4.5 mV | 0.057 mV | 0.050 mV | 0.083 mV | all drawn |
 | Move of OUT from no load to 8 mA, DC | at most 4.5 mV | 0.90 mV | 0.66 mV | 1.23 mV | all drawn |
 | OUT at which PGOOD rises, 10 mismatch samples | 1.40 to 1.455 V | 1.4194 to 1.4410 V | | | all drawn |
 | PGOOD with OUT at 1.35 V | at most 0.2 V | 0.0 V | 0.0 V | 0.0000 V | all drawn |
-| VREF pin's largest move within one clock period | at most 2 mV | 0.58 mV | 0.41 mV | 0.83 mV | all drawn |
+| VREF pin's largest move within one clock period | at most 2 mV | 0.58 mV | 0.41 mV | 0.83 mV | all drawn, lumped top-level wiring |
 | Divider share of the output noise | at least 1 uV | 9.7 uV | 8.8 uV | 10.0 uV | all drawn |
 | Model's own phase margin, worst of 0, 0.5 and 8 mA | at least 45 deg | 56.5 deg | 64.4 deg | 49.6 deg | model |
 | Model against transistors, phase margin at the worst load | at most 3 deg | 0.96 deg | 0.41 deg | 1.44 deg | model and all drawn |
 | Lowest OUT in the 200 us record while READY is high and PD low | 1.455 to 1.545 V | 1.4742 V | | | model |
 | Longest READY time in the 200 us record | at most 10 us | 2.45 us | | | model and sequencer RTL |
+
+On the assembled macro's extraction, the clock (directly and through PGOOD) and PDB_HV couple onto the VREF pin, which then fails both the 2 mV and the 5 mV rows in brief kicks at each clock edge and at PD release.
 
 The on-chip reference's mode (REFSEL high), project rows from the same run. The trimmed rows hold 10 mismatch samples, each trimmed at 27 C by the `trim` bench and judged at -40 and 85 C at every corner; the untrimmed spread is printed beside them.
 
@@ -206,7 +208,7 @@ Every pin sits on the macro's bottom edge (y = 0 to 1 um), from left to right in
 | OUT | output | 1.5 V | 0 to 8 mA into the LNA and its 20 pF | metal4, x 70.6 to 78.6 um |
 | PD | input | VDDL | power-down, active high, acts without the clock | metal3, x 234.3 to 235.3 um |
 | CLK | input | VDDL | 32 MHz | metal3, x 241.2 to 242.2 um |
-| RESET_N | input | VDDL | sequencer reset, active low | metal3, x 248.1 to 249.1 um |
+| RESET_N | input | VDDL | sequencer reset, active low. Hold it low, or PD high, until VDDL is within its range. The sequencer has no power-on reset, so READY and the REFSEL latch power up undefined otherwise. | metal3, x 248.1 to 249.1 um |
 | READY | output | VDDL | high once PGOOD has held for 16 clocks after wake (on the on-chip reference, also once its filter's bypass window has ended), cleared only by PD or RESET_N | metal3, x 255.0 to 256.0 um |
 | PGOOD | output | VDDL | power-good (OUT above 95 % of nominal), latched every clock | metal3, x 261.9 to 262.9 um |
 | REFSEL | input | VDDL | reference select: low takes the VREF pin, high the on-chip reference; taken while PD is high or RESET_N is low | metal3, x 268.8 to 269.8 um |
