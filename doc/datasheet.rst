@@ -632,21 +632,20 @@ parameter comes from a PSRR or loop run of the whole regulator.
 The table is from the same run as the electrical table (commit 7126007,
 before the on-chip reference was added). In the later run of commit
 72b3437 the transistors' PSRR at 1 MHz fell with the on-chip reference's
-parts in the circuit, which the model does not take, and the model's
-agreement there is the electrical table's, outside the 3 dB row at ff_hot
-(``signoff/pending``).
+parts in the circuit, which the model does not take, so near 1 MHz the
+model is within its 3 dB row at tt and ss_cold only (electrical table;
+ff_hot in ``signoff/pending``).
 
 The model's phase margin is within 1.5 degrees of the transistors' (project
 row, 3 degrees), and with the output MIM array at ten times its count (the
 planted model fault) it falls to 33.7 degrees at ff_hot, under the project
-row's 45 degrees. The model holds for the loop and for the output voltage;
-near 1 MHz it is within the 3 dB row at tt and ss_cold only. It overstates
-the undershoot by 25 to 31 mV and reads 10 to 22 dB low at 10 kHz, so it is
-not a source for either figure. Its supply currents are fitted at 1 MHz and taken as a
-conductance and a capacitance, which is one place the 10 kHz figure can part
-from the transistors; we have not traced the step's difference. The bias
-reference's start-up is not modelled, so the model wakes about 1.4 us
-sooner than the transistors.
+row's 45 degrees. The model holds for the loop and for the output voltage.
+It overstates the undershoot by 25 to 31 mV and reads 10 to 22 dB low at
+10 kHz, so it is not a source for either figure. Its supply currents are
+fitted at 1 MHz and taken as a conductance and a capacitance, which is one
+place the 10 kHz figure can part from the transistors; we have not traced
+the step's difference. The bias reference's start-up is not modelled, so
+the model wakes about 1.4 us sooner than the transistors.
 
 200 us record
 -------------
